@@ -9,13 +9,13 @@ procedure, as a flow chart:
        exactly (a measurement that failed and kept its old value): otherwise stop, no code.
     2. Reject the part if the table is reversed (1111 reads below 0000) or if any step fails to
        rise (non-monotonic): the trim ladder is broken and no code can be trusted.
-    3. Reject the part if 4 mA lies outside the table (0000 too high or 1111 too low): out of
-       trim range.
-    4. Binary search: the least code whose reading is at least 4 mA.
-    5. Compare it with its lower neighbour and keep the nearer reading (half a step at most).
-    6. Reject the part if the kept reading is more than ACCEPT_FRACTION from 4 mA (a step too
-       large, for instance a bad carry): trimmed, it would ship outside its limit.
-    7. Record the chosen code, its reading and the whole table.
+    3. Binary search: the least code whose reading is at least 4 mA (1111 if none is).
+    4. Compare it with its lower neighbour and keep the nearer reading (half a step at most).
+    5. Reject the part if the kept reading is more than ACCEPT_FRACTION from 4 mA: out of trim
+       range when 4 mA lies beyond an end of the table, otherwise a step too large (a bad carry,
+       say). Trimmed, such a part would ship outside its limit. A part whose end code reads inside
+       the window is trimmed to that code.
+    6. Record the chosen code, its reading and the whole table.
 
 Why every code is read, and not only the four or five codes that a binary search visits: a
 search never looks at most pairs of neighbours, so a reversed pair or an oversized step off its
@@ -110,15 +110,13 @@ def check_table(table_ma, target_ma=TARGET_MA):
         if table_ma[code + 1] <= table_ma[code]:
             raise RejectedPart(f"non-monotonic table: {code + 1:04b} reads {table_ma[code + 1]:.4f} mA, "
                                f"not above {code:04b} at {table_ma[code]:.4f} mA")
-    if target_ma < table_ma[0]:
-        raise RejectedPart(f"out of trim range: 0000 already reads {table_ma[0]:.4f} mA, above {target_ma} mA")
-    if target_ma > table_ma[-1]:
-        raise RejectedPart(f"out of trim range: 1111 reads only {table_ma[-1]:.4f} mA, below {target_ma} mA")
 
 
 def search(table_ma, target_ma=TARGET_MA):
     """Binary search for the least code reading at least the target, then the nearer of it and its lower neighbour."""
-    low, high = 0, len(table_ma) - 1  # table_ma[high] >= target, checked before
+    low, high = 0, len(table_ma) - 1
+    if table_ma[high] < target_ma:
+        return high
     while low < high:
         middle = (low + high) // 2
         if table_ma[middle] >= target_ma:
@@ -137,6 +135,9 @@ def trim(measure, target_ma=TARGET_MA, accept_fraction=ACCEPT_FRACTION):
     check_table(table, target_ma)
     code = search(table, target_ma)
     if abs(table[code] - target_ma) > accept_fraction * target_ma:
+        if target_ma < table[0] or target_ma > table[-1]:
+            raise RejectedPart(f"out of trim range: the nearest code {code:04b} reads {table[code]:.4f} mA, "
+                               f"more than {100 * accept_fraction:g} % from {target_ma} mA")
         raise RejectedPart(f"nearest code {code:04b} reads {table[code]:.4f} mA, more than "
                            f"{100 * accept_fraction:g} % from {target_ma} mA: a step is too large")
     return Trimmed(code, table[code], table)

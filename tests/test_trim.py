@@ -33,7 +33,7 @@ class Instrument:
 
 
 def test_cases_are_there():
-    assert len(CASES) >= 17, "the trim cases are missing: run tests/cases/trim/make_cases.py"
+    assert len(CASES) >= 21, "the trim cases are missing: run tests/cases/trim/make_cases.py"
 
 
 @pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
@@ -46,7 +46,10 @@ def test_case(path):
         assert result.code == expect["code"]
         assert result.drain_ma == case["table_ma"][expect["code"]]
         assert result.table_ma == tuple(case["table_ma"])
-        assert abs(result.drain_ma - trim.TARGET_MA) <= 0.5 * 0.2 + 1e-9  # half a 0.2 mA step
+        if 0 < result.code < 15:
+            assert abs(result.drain_ma - trim.TARGET_MA) <= 0.5 * 0.2 + 1e-9  # half a 0.2 mA step
+        else:
+            assert abs(result.drain_ma - trim.TARGET_MA) <= trim.ACCEPT_FRACTION * trim.TARGET_MA
     elif "reject" in expect:
         with pytest.raises(trim.RejectedPart, match=expect["reject"]):
             trim.trim(instrument)
