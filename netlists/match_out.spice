@@ -2,7 +2,7 @@
 * 50 ohm load node. Modelled outside the drawn core. The choke is the shunt arm of the L-match and
 * also resonates the drain capacitance (0.46 pF with the input terminated, wire load included);
 * with the series MIM it presents R_L = 90 ohm at the drain at 2.45 GHz, chosen by the swept-load
-* run of R5 (benches/sweeps/loadline.py, docs/sweeps.md): the highest load line before the ss_cold
+* run of R5 (benches/sweeps/loadline.py, doc/sweeps.md): the highest load line before the ss_cold
 * headroom (OP1dB) falls, and the best PAE at ff_cold and ff_hot in that range. Network efficiency
 * at 2.45 GHz 89.7 % from the choke's Q = 15 loss (R6; computed by loadline.py).
 * Inductors: ideal L with the series R that gives Q = 15 at every frequency (at 2.45 GHz in transient).

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (docs/*.png) from the last sign-off run's records.
+"""Draws the datasheet's plots (doc/*.png) from the last sign-off run's records.
 
     make plots        (after `signoff run signoff/aucab.toml`; needs matplotlib)
 
@@ -47,7 +47,7 @@ def large():
     power.legend(fontsize=7)
     figure.suptitle("Aucab, trimmed, 2.45 GHz CW, five corners: schematic (signoff run, large bench)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(ROOT / "docs/large_corners.png", dpi=80)
+    figure.savefig(ROOT / "doc/large_corners.png", dpi=80)
 
 
 def trim():
@@ -60,7 +60,7 @@ def trim():
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(ROOT / "docs/trim_table.png", dpi=80)
+    figure.savefig(ROOT / "doc/trim_table.png", dpi=80)
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ run.
 | PAE at 6 dBm out (stretch) | not built | at least 10 % | tt | model | pending |
 | OP1dB (stretch) | not built | at least 15 dBm | tt | model | pending |
 
-The project's own rows, from the design review (docs/review.md):
+The project's own rows, from the design review (doc/design_review.rst):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -77,11 +77,11 @@ the 12 dBm point needs -3.05 (ff_cold) to -0.45 dBm (ss_hot) available; saturate
 +10 dBm 14.9 (ss_hot) to 18.3 dBm (ff_cold); expansion up to 1.33 dB (ss_hot); output network
 efficiency 88.5 to 90.7 %; small-signal gain 11.7 to 14.7 dB.
 
-![Pout, PAE and the adaptive bias's rise against drive at the five corners](docs/large_corners.png)
+![Pout, PAE and the adaptive bias's rise against drive at the five corners](doc/large_corners.png)
 
-![The trim table a tester reads at 27 C, 3.3 V](docs/trim_table.png)
+![The trim table a tester reads at 27 C, 3.3 V](doc/trim_table.png)
 
-The plots are drawn by `docs/plots.py` (`make plots`) from that run's records.
+The plots are drawn by `doc/plots.py` (`make plots`) from that run's records.
 
 ### Absolute maximum input
 
@@ -89,7 +89,7 @@ The plots are drawn by `docs/plots.py` (`make plots`) from that run's records.
 than 1.8 V between gate and source or drain at ss_cold; at +10 dBm up to 2.95 V (large bench, the
 highest drive step that keeps every stress within 1.8 V: +2 dBm at ss_cold, +3 at tt and ss_hot,
 +4 at ff_hot, +5 at ff_cold). The function row's +3 dBm drive exceeds it at ss_cold. A limiter at
-the gate is the open fix (R3 in docs/review.md; signoff/pending).
+the gate is the open fix (R3 in doc/design_review.rst; signoff/pending).
 
 ## Signals
 
@@ -113,7 +113,7 @@ the gate is the open fix (R3 in docs/review.md; signoff/pending).
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
 | sign-off | `signoff/aucab.toml`, `signoff/aucab.limits.toml` (copy of the lock), `signoff/pending` |
-| docs | `docs/review.md` (review table), `docs/failures.md`, `docs/sweeps.md`, `docs/design.md` |
+| docs | `doc/design_review.rst` (review table), `doc/failures.md`, `doc/sweeps.md`, `doc/design.md` |
 
 ## Set up and test
 
@@ -134,4 +134,4 @@ prints Pout, PAE and compression):
 
 `make check` is the test command itself: netlists from the schematics, `pytest`, then
 `signoff run signoff/aucab.toml`, whole. `make loadline` and `make vcas` run the sweeps recorded in
-docs/sweeps.md.
+doc/sweeps.md.

@@ -20,7 +20,7 @@ kept; the kept block benches are in `benches/blocks/`.
    `benches/blocks/pa_sp.sp` at the five corners.
 3. **Too little headroom for the CS at vcas = 0.60 VDD (R4).** The CS drain kept 0.292 V at the
    50 mA peak at ss_cold, under the 0.3 V of R4. Fix: vcas = 8/13 VDD (0.328 V). Run:
-   `make vcas` (benches/sweeps/vcas.py), docs/sweeps.md.
+   `make vcas` (benches/sweeps/vcas.py), doc/sweeps.md.
 4. **The ideal-vcas sweep under-read the CS drain's peak at ff_hot.** 1.49 V in the sweep against
    1.68 V with the real divider. Cause: 100 ns runs are shorter than the divider's settling, and an
    ideal vcas hides its ripple (0.2 V at +10 dBm) and the pumping of its mean through 42 kohm.
@@ -99,7 +99,7 @@ kept; the kept block benches are in `benches/blocks/`.
     0.93 V with IREF anywhere from 30 to 320 uA, short of the 0.942 V needed. Cause: the trim
     ladder and the replica's p-mirror run out of headroom at about twice their idle current at
     3.0 V; in the product IREF is fixed at 10 uA, so this limits only the bench's method. Fix: the
-    bench forces the adaptive bias's drive current into vg1 instead (docs/design.md), which is also
+    bench forces the adaptive bias's drive current into vg1 instead (doc/design.md), which is also
     closer to the driven state. Run: the first whole signoff run, sp bench at ss_cold and ss_hot,
     and a sweep of IREF at ss_cold in one libngspice session.
 20. **The function bench read the gate's mean before it had settled.** Its RF-on window started
