@@ -1,5 +1,4 @@
-# Aucab: netlists from the leaf schematics, the main job, tests and the recorded sweeps.
-# `make sim` runs the main job (function and large at tt); `make test` runs pytest.
+# Aucab: netlists from the leaf schematics, the drawn core, the main job, tests and the recorded sweeps.
 
 CELLS     := pa_stage adaptive_bias replica_mirror trim_ladder cascode_divider
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -7,20 +6,34 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 PYTHON    ?= python3
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
+# The two leaves that stay schematic, as real subcircuits for the core bench
+SUBCKTS   := build/cells/subckt/trim_ladder.spice build/cells/subckt/cascode_divider.spice
+DRAWN     := pa_stage adaptive_bias replica_mirror
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists schematics setup sim test check loadline vcas plots clean
-all: netlists
+.PHONY: all netlists layout setup sim test check loadline vcas plots clean
+all: netlists layout
 
-netlists: $(NETLISTS)
-
-# The .sch files are generated from the device tables in cells/gen/ (edit those, then run this).
-schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/gen/$$cell.py || exit 1; done
+netlists: $(NETLISTS) $(SUBCKTS)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# xschem writes a top level's .subckt as a comment
+build/cells/subckt/%.spice: build/cells/%.spice
+	@mkdir -p build/cells/subckt
+	sed 's/^\*\*\.\(subckt\|ends\)/.\1/; /^\.end$$/d' $< > $@
+
+# The drawn core: one Magic script places, wires and labels the three leaves and writes their GDS.
+layout: $(GDS)
+
+$(GDS) &: layout/aucab_core.tcl
+	@mkdir -p build/layout && rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/aucab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@for gds in $(GDS); do [ -s $$gds ] || { echo "Magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
 
 clean:
 	rm -rf build
@@ -39,9 +52,12 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q
 
-# The README's test command: everything CI gates on.
-check: netlists test
-	$(SIGNOFF) run signoff/aucab.toml
+# The README's test command: everything CI gates on. Both runs go to the end, then the first failure counts.
+check: netlists layout test
+	status=0; \
+	$(SIGNOFF) run signoff/aucab_core.toml || status=$$?; \
+	$(SIGNOFF) run signoff/aucab.toml || status=$$?; \
+	exit $$status
 
 # Sweeps recorded in doc/sweeps.md (schematic level, a few minutes each, not run by CI).
 loadline:

@@ -35,6 +35,8 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 M1_NETS = ("a", "d1", "s1")
 # The large deck's staircase (dBm available), as its PWL source writes it; checked against v(env).
 LARGE_STEPS_DBM = (-20, -15, -10, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
+# Ratings across a device's terminals: thin oxide 1.8 V; the g5v0d10v5 cascode 5.5 V gate to drain, 10.5 V drain to source.
+STRESS_LIMIT_V = {"cs_vgs": 1.8, "cs_vgd": 1.8, "m1_vgs": 1.8, "m1_vgd": 1.8, "cg_vgd": 5.5, "cg_vds": 10.5}
 # The drive deck's short staircase (dBm available), around the 12 dBm point.
 DRIVE_STEPS_DBM = tuple(range(-6, 4))
 
@@ -137,8 +139,10 @@ def post_large(folder, params, _log, _ctx):
     supplies = _supplies(wave)
     cs_drain = wave["v(xdut.xcore.xpa.x)"]
     gate = wave["v(xdut.xcore.xpa.gi)"]  # the CS device's own gate, behind pa_stage's series Rgs
+    drain, vcas = wave["v(drain_net)"], wave["v(xdut.vcas)"]
     m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
-    stresses = {"cs_vgs": gate, "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d}
+    stresses = {"cs_vgs": gate, "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
+                "cg_vgd": vcas - drain, "cg_vds": drain - cs_drain}
     rows = []
     for pin_dbm, start, stop in staircase(wave, params, LARGE_STEPS_DBM):
         pout_w = rf.pout_w(time, wave["v(load)"], start, stop)
@@ -156,10 +160,10 @@ def post_large(folder, params, _log, _ctx):
     pins = [row["pin_dbm"] for row in rows]
     gains = [row["gain_db"] for row in rows]
     small_signal_gain = rows[0]["gain_db"]
-    # The highest drive step up to which every stress stays within 1.8 V: the absolute-maximum input (R3).
+    # The highest drive step up to which every stress stays within its rating: the absolute-maximum input (R3).
     safe = None
     for row in rows:
-        if any(row[f"{name}_peak_v"] > 1.8 for name in stresses):
+        if any(row[f"{name}_peak_v"] > STRESS_LIMIT_V[name] for name in stresses):
             break
         safe = row["pin_dbm"]
     figures = {"small_signal_gain_db": small_signal_gain, "pout_max_dbm": max(row["pout_dbm"] for row in rows),

@@ -1,0 +1,138 @@
+Design review
+=============
+
+Each finding of the reviews of Aucab's plan (R1 to R13), of the second review of the plan (R14,
+R15) and of the review of the first cut (R16 to R19), with the case that fails, how much it
+matters, the fix, and the test or run that covers it. Severity: *high* means a binding row or the
+part's function fails without the fix, *medium* a row's margin or a figure's honesty, *low* the
+project's own process.
+
+Unless a line says otherwise, "signoff run" is ``make check`` in ``.ci/run`` (both
+configurations, whole), and its figures are on the extracted layout of the three drawn leaves
+(pa_stage, adaptive_bias, replica_mirror) with trim_ladder and cascode_divider as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result
+   * - R1
+     - The input L-match cannot block DC: with a shunt inductor next to the gate, the gate loses
+       its bias at every corner, RF off.
+     - high
+     - Cin (3.6 pF MIM) inside pa_stage between the pin and the gate; Rg and M1's coupling on the
+       gate side; Cin folded into match_in.
+     - idle bench at tt, ss_cold and ff_cold (9 supply and temperature points each) and function
+       bench at every corner; ``benches/blocks/r1_pin_dc.py`` with the pin at 0 V and 1 V DC
+       (schematic): the drain current moved by 0.1 uA at most.
+   * - R2
+     - The replica's CS Vds is not the gain device's, so the trimmed idle drifts 6 to 15 % over
+       3.0 to 3.6 V.
+     - high
+     - The replica's CG drain is held 0.47 V under vdd by a folded cascode, and the replica CG has
+       25 fingers (240/10 + 1).
+     - project row vds_gap (idle bench, 27 points); idle_trimmed at 3.0 and 3.6 V; loop and
+       startup benches.
+   * - R3
+     - ff_hot to ss_cold, +10 dBm available: the thin-oxide CS device and M1 see 2.3 to 3.0 V
+       gate to source or drain.
+     - high
+     - A limiter at the gate, three attempts (doc/failures.md, entries 21 to 23). The second is
+       kept: an AC-coupled anti-parallel clamp at g. M1 now holds 1.8 V; the CS device does not
+       at four corners, so its rows stay pending with their best figures.
+     - project rows cs_vgs_peak, cs_vgd_peak, m1_vgs_peak, m1_vgd_peak (large bench, every
+       corner, drive to +10 dBm).
+   * - R4
+     - 50 mA peak drain current, and at ss_cold the cascode leaves the CS too little headroom.
+     - high
+     - CG of 1200 um; vcas = 8/13 VDD from the vcas sweep.
+     - compression at ss_cold and cs_drain at ff_hot (large bench); ``make vcas``
+       (doc/sweeps.md).
+   * - R5
+     - No one load line meets PAE at 3.6 V and compression at 3.0 V unless chosen jointly.
+     - high
+     - 90 ohm from the swept-load run.
+     - ``make loadline`` (doc/sweeps.md); pae at ff_cold and ff_hot; compression at ss_cold.
+   * - R6
+     - The output network's 85 % efficiency needs a drain capacitance near 1 pF.
+     - medium
+     - Drain capacitance budget 1.2 pF; the large bench reports the network's efficiency.
+     - large bench (network_eff_pct); project row drain_cap on the extracted core (see R16).
+   * - R7
+     - A one-finger replica's mismatch takes the whole drift budget.
+     - medium
+     - Replica CS of 8 unit fingers.
+     - untrimmed_mismatch and idle_mismatch (20 seeds at tt); the same seeds at ss_cold and
+       ff_cold (project row idle_mismatch_corners).
+   * - R8
+     - Trim and measurement in separate ngspice runs can disagree silently.
+     - medium
+     - One ngspice session a point, with read-backs of temperature and supply.
+     - idle bench read-backs; ``tests/test_tester.py``.
+   * - R9
+     - A failed measure hands the trim a stale reading.
+     - high
+     - Sentinel before each reading, the code echoed, an exact repeat rejected.
+     - pytest cases stale_repeat, wrong_echo, garbled_echo, missing_reading, garbled_text,
+       garbled_nan, sentinel.
+   * - R10
+     - A plain binary search leaves a whole LSB, and returns 0000 or 1111 silently out of range.
+     - medium
+     - Search, then keep the nearer of the code and its lower neighbour; reject out of range
+       (see R19 for what that means).
+     - pytest cases carry_low, carry_high, end_low, end_high, known_answer, out_of_range_high,
+       out_of_range_low.
+   * - R11
+     - The compression figure can be negative under the adaptive bias's expansion.
+     - low
+     - Negative compression means expansion; the large bench prints expansion_db.
+     - pytest ``test_compression_and_its_sign``; large bench.
+   * - R12
+     - K is shown only at the idle bias, while drive raises the bias.
+     - medium
+     - sp bench also at code 1111.
+     - project row stability_k_1111.
+   * - R13
+     - CI time closes only on paper.
+     - low
+     - Idle points in one session each; long sweeps are make targets.
+     - ``.ci/run`` prints its own time.
+   * - R14
+     - The trim reads about five codes, so it accepts broken tables off its search path.
+     - high
+     - All sixteen codes are read; any step that fails to rise rejects the part.
+     - pytest cases non_monotonic_off_path and bad_carry_step.
+   * - R15
+     - Code 1111 does not reach the bias that drive raises, so the driven stability check proves
+       little.
+     - medium
+     - The sp bench forces the adaptive bias's drive current until the gate's DC equals its mean
+       at the 12 dBm point, then takes K and abs(delta).
+     - project rows stability_k_driven and stability_delta_driven.
+   * - R16
+     - ss_hot gain 11.72 dB on the schematic; ground and strap parasitics of a drawn core would
+       cost about 1.1 dB, and the drain capacitance behind match_out had no kept run.
+     - medium
+     - CS array beside the CG's source side, CS sources on their own wide ground strap, gate and
+       drain straps sized for 50 mA; match_out retuned to the extracted drain capacitance.
+     - gain and core_gain on the extracted core; project row drain_cap (core bench).
+   * - R17
+     - ss_cold, +3 dBm available: the function rows drove the part past its stated absolute
+       maximum (+2 dBm).
+     - high
+     - The gate clamp of R3 raises the absolute maximum to the value in the README.
+     - project row stress_safe (large bench, every corner).
+   * - R18
+     - ff_cold, +10 dBm: the cascode's gate oxide sees about 5.1 V, against 5.5 V, with no row.
+     - medium
+     - Watched by rows.
+     - project rows cg_vgd_peak and cg_vds_peak (large bench, every corner).
+   * - R19
+     - A table whose 1111 reads 0.5 % under 4 mA is rejected, though that code trims it.
+     - medium
+     - Out of range means that no code reads within the acceptance window, at either end.
+     - pytest cases end_high_inside, end_high_outside, end_low_inside, end_low_outside.

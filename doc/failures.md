@@ -109,3 +109,43 @@ kept; the kept block benches are in `benches/blocks/`.
     about 65 ns and a slower tail (entry 13). Fix: the window starts 380 ns after the RF, where the
     mean moves less than 0.1 mV in 20 ns. Run: function bench at the five corners, the gate's mean
     in 20 ns windows from the RF's start.
+
+## Gate stress: three attempts at a limiter (R3, R17)
+
+Baseline, the first cut with no limiter, drive to +10 dBm available (large bench, schematic): CS
+peak |Vgs| 2.954 V and |Vgd| 2.793 V, M1 |Vgs| 2.341 V and |Vgd| 2.488 V, all at ss_cold; every
+stress within its rating up to +2 dBm at ss_cold. Each attempt below was a copy of pa_stage's
+netlist with the limiter added, run in the large bench at ss_cold and ff_hot (the corners where the
+gate sits highest and where the clamp's threshold is lowest).
+
+21. **Attempt 1: a small AC-coupled clamp at g.** Two diode-connected nfet_01v8 (W 12 nf 4 each),
+    anti-parallel from a node k to vss, k coupled to g by a 1.8 pF MIM (30 x 30). The coupling lets
+    the clamp follow the gate's mean as the adaptive bias raises it, so it limits the swing and not
+    the bias. ss_cold: CS |Vgs| 2.308 V, |Vgd| 2.134 V, M1 1.425 and 1.654 V, safe to +3 dBm.
+    ff_hot: 2.017 and 1.947 V, safe to +7 dBm. No locked row moved (PAE 30.42 % at ss_cold, 27.02 %
+    at ff_hot; compression -1.14 and -1.26 dB). Cause of the miss: the devices were too narrow to
+    sink the 5 to 10 mA that the source drives into a clamped gate at +10 dBm.
+22. **Attempt 2: the same clamp four times wider (W 48 nf 16 each).** ss_cold: CS |Vgs| 2.053 V,
+    |Vgd| 1.867 V, M1 1.131 and 1.430 V, safe to +5 dBm. At the five corners the CS |Vgs| is 1.80
+    (ff_hot) to 2.05 V (ss_cold), the CS |Vgd| is within 1.8 V except at ss_cold, and M1 holds
+    1.8 V everywhere (1.17 and 1.43 V at most). Cost: small-signal gain at ss_hot 11.28 dB against
+    11.72 dB (sp bench), the adaptive rise at ff_cold 58.2 mV against 64.4 mV, Pout at +3 dBm at
+    ss_hot 13.01 dBm against 13.55 dBm; K and the other rows unchanged within 0.01. Cause of the
+    remaining miss: at ss_cold the diode-connected devices' threshold is about 0.7 V and the gate's
+    mean reaches 1.02 V at +10 dBm, so the swing may only be 0.78 V; four times the width bought
+    0.26 V, and another factor of four would cost about as much gain again, which the gain row
+    cannot spare after extraction.
+23. **Attempt 3: the clamp on the CS device's own gate gi, behind Rgs, with 3.6 pF coupling.** The
+    100 ohm of Rgs was meant to help the clamp. ss_cold: CS |Vgs| 2.061 V and |Vgd| 1.871 V (no
+    better), M1 1.824 and 2.004 V (worse, because g now swings freely), small-signal gain 12.08 dB
+    against 13.57 dB; ff_hot 1.776 and 1.634 V, gain 11.65 dB against 12.83 dB. Cause: the clamp's
+    capacitance sits on the CS gate itself, where the stage's gain and match are most sensitive.
+    Rejected.
+
+A gate of lower impedance alone was ruled out by hand: to keep the swing near 0.8 V at +10 dBm
+with a linear input, the gate's parallel resistance would have to fall from about 347 ohm to about
+30 ohm, about 10 dB less gain against the 1.7 dB that the gain row has left at ss_hot.
+
+Attempt 2 is kept in pa_stage (Ccl, Mcp, Mcn). The CS rows cs_vgs_peak and cs_vgd_peak stay
+pending with its figures; M1's rows are met. The absolute-maximum input rises from +2 to +5 dBm,
+so the function rows' +3 dBm now lies below it at every corner (row stress_safe).
