@@ -12,7 +12,7 @@ DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout setup sim test check loadline vcas plots clean
+.PHONY: all netlists layout setup sim test check loadline vcas crossings plots clean
 all: netlists layout
 
 netlists: $(NETLISTS) $(SUBCKTS)
@@ -70,3 +70,15 @@ vcas:
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots.py
+
+# The six crossings outside the locked corners, each bench once (outside CI; results in doc/crossings.md).
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_low_passives ff_high_passives sf fs
+CROSSING_BENCHES := idle loop startup sp function large
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      $(SIGNOFF) sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$$bench.$$corner.txt 2>&1; \
+	    done ) & \
+	done; wait; grep -h '^row' build/crossings/*.txt

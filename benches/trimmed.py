@@ -196,28 +196,34 @@ def post_loop(folder, _params, _log, _ctx):
     return {"pm_deg": bias.phase_margin_deg(wave["frequency"].real, gain)}
 
 
-# The replica mirror's source follower, whose gate the loop bench breaks.
-FOLLOWER = "xmf"
+# The replica mirror's source follower, whose gate the loop bench breaks: its drain, gate and source
+# nets. An extraction draws it finger by finger under other names, so it is found by its nets.
+FOLLOWER_NETS = ("vdd", "fg", "vri")
 
 
 def loop_break(netlist, folder):
     """A copy of the cells' netlist with the loop-gain probe in the replica mirror: the follower's gate
     moved to lbrk_g, 1 H from its driving net (renamed lbrk_ret by a 0 V link), 1 V AC through 1 F."""
     text = Path(netlist).read_text()
-    inside, out, done = False, [], False
+    inside, out, fingers = False, [], 0
     for line in text.split("\n"):
         words = line.split()
         if words[:2] and words[0].lower() == ".subckt":
             inside = words[1].lower() == "replica_mirror"
-        if inside and words and words[0].lower() == FOLLOWER:
-            drain, gate = words[1], words[2]
+        elif words and words[0].lower() == ".ends":
+            if inside and fingers:
+                gate = FOLLOWER_NETS[1]
+                out += [f"Vlbrk {gate} lbrk_ret 0", "Llbrk lbrk_ret lbrk_g 1", "Clbrk lbrk_g lbrk_ac 1",
+                        "Vlbrk_ac lbrk_ac 0 dc 0 ac 1"]
+            inside = False
+        elif inside and len(words) > 5 and words[0][0].lower() == "x" and "nfet_g5v0d10v5" in words[5] \
+                and tuple(net.lower() for net in words[1:4]) == FOLLOWER_NETS:
             words[2] = "lbrk_g"
             line = " ".join(words)
-            out += [f"Vlbrk {gate} lbrk_ret 0", "Llbrk lbrk_ret lbrk_g 1", "Clbrk lbrk_g lbrk_ac 1", "Vlbrk_ac lbrk_ac 0 dc 0 ac 1"]
-            done = True
+            fingers += 1
         out.append(line)
-    if not done:
-        raise BenchError(f"no follower {FOLLOWER} in the replica_mirror of {netlist}")
+    if not fingers:
+        raise BenchError(f"no follower (nets {' '.join(FOLLOWER_NETS)}) in the replica_mirror of {netlist}")
     copy = folder / "cells_loop_break.spice"
     copy.write_text("\n".join(out))
     return copy
