@@ -1,36 +1,11 @@
-"""Production trim of Aucab's idle drain current: the tester's procedure.
-
-At 27 C and 3.3 V, RF off, the tester steps the 4-bit code on the pins t3..t0 and reads the mean
-current of the drain feed (a source of its own, so it reads the drain current alone). The
-procedure, as a flow chart:
-
-    1. Read every code, 0000 to 1111, in order. Each reading must carry the code that the
-       instrument set (the echo), a finite current, and must not repeat the previous reading
-       exactly (a measurement that failed and kept its old value): otherwise stop, no code.
-    2. Reject the part if the table is reversed (1111 reads below 0000) or if any step fails to
-       rise (non-monotonic): the trim ladder is broken and no code can be trusted.
-    3. Binary search: the least code whose reading is at least 4 mA (1111 if none is).
-    4. Compare it with its lower neighbour and keep the nearer reading (half a step at most).
-    5. Reject the part if the kept reading is more than ACCEPT_FRACTION from 4 mA: out of trim
-       range when 4 mA lies beyond an end of the table, otherwise a step too large (a bad carry,
-       say). Trimmed, such a part would ship outside its limit. A part whose end code reads inside
-       the window is trimmed to that code.
-    6. Record the chosen code, its reading and the whole table.
-
-Why every code is read, and not only the four or five codes that a binary search visits: a
-search never looks at most pairs of neighbours, so a reversed pair or an oversized step off its
-path would pass unseen. Sixteen readings cost a tester little.
-
-Units are in the names: currents in mA.
-"""
+"""Production trim of Aucab's idle drain current, as the tester runs it at 27 C and 3.3 V, RF off."""
 
 import dataclasses
 import math
 
 TARGET_MA = 4.0
-# The specification holds the trimmed idle current within 10 % of 4 mA over supply and
-# temperature. The budget gives quantisation 2.5 % (half of a 5 % step); a part whose nearest
-# code is more than 5 % away at the trim point has a faulty step and is rejected.
+# The trimmed idle must hold 4 mA within 10 % over supply and temperature, and quantisation takes
+# 2.5 % of that (half a 5 % step). A part whose nearest code is more than 5 % away is rejected.
 ACCEPT_FRACTION = 0.05
 CODES = tuple(range(16))
 
@@ -96,6 +71,8 @@ def read_code(measure, code, previous_ma=None):
 
 
 def read_table(measure):
+    # Every code is read, not just the search path, so that a reversed pair or an oversized step
+    # off the path can't pass unseen. Sixteen readings cost a tester little.
     table, previous = [], None
     for code in CODES:
         previous = read_code(measure, code, previous)

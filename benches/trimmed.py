@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Runs one of Aucab's benches on a trimmed part, as the specification defines "trimmed".
-
-    python3 benches/trimmed.py BENCH        (BENCH: function large sp loop startup)
-
-signoff runs it as a command bench, once per corner, with $SIGNOFF_HEADER (the corner's models,
-temperature and vdd), $SIGNOFF_NETLIST (the leaf cells) and $SIGNOFF_DIR (this run's folder). It:
- 1. trims the part with the product procedure (aucab/trim.py) on the simulated tester, at 27 C and
-    3.3 V with this corner's process and passives (benches/tester.py);
- 2. runs the bench's plain ngspice deck (benches/BENCH.sp) at the chosen code, at the corner's own
-    temperature and supply;
- 3. prints the deck's figures as `name = number`: those that ngspice prints, and those that the
-    product extractors (aucab/rf.py, aucab/bias.py) take from the waveforms the deck writes.
-It exits non-zero when a simulation fails or a figure can't be made.
-"""
+"""One bench deck on a part trimmed by the product procedure: python3 benches/trimmed.py BENCH"""
 
 import math
 import os
