@@ -184,7 +184,8 @@ def post_loop(folder, _params, _log, _ctx):
 
 
 # The replica mirror's source follower, whose gate the loop bench breaks: its drain, gate and source
-# nets. An extraction draws it finger by finger under other names, so it is found by its nets.
+# nets. An extraction writes it finger by finger, under other names and with drain and source in
+# either order, so it is found by its nets.
 FOLLOWER_NETS = ("vdd", "fg", "vri")
 
 
@@ -204,7 +205,8 @@ def loop_break(netlist, folder):
                         "Vlbrk_ac lbrk_ac 0 dc 0 ac 1"]
             inside = False
         elif inside and len(words) > 5 and words[0][0].lower() == "x" and "nfet_g5v0d10v5" in words[5] \
-                and tuple(net.lower() for net in words[1:4]) == FOLLOWER_NETS:
+                and words[2].lower() == FOLLOWER_NETS[1] \
+                and {words[1].lower(), words[3].lower()} == {FOLLOWER_NETS[0], FOLLOWER_NETS[2]}:
             words[2] = "lbrk_g"
             line = " ".join(words)
             fingers += 1
