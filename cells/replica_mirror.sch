@@ -35,7 +35,8 @@ far above the 50 MHz unity gain} 1170 -150 0 0 0.2 0.2 {}
 T {Mns W 10 nf 2 L 1
 2 units, 20 uA fold sink
 5 % of the replica current} 1080 390 0 0 0.2 0.2 {}
-T {Cc W 50 L 50 MF 1, about 5 pF
+T {Cc W 24.92 L 24.92 MF 4, 5.03 pF at tt
+4 units within the MIM generator's 30 um
 dominant pole at fg, unity gain near 50 MHz
 phase margin about 77 deg at tt} 1380 150 0 0 0.2 0.2 {}
 T {Mf W 10 nf 2 L 0.5
@@ -147,7 +148,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -50 0 0 {name=Mcg L=0.5 W=125 nf=25 mult
 C {sky130_fd_pr/nfet_01v8.sym} 500 350 0 0 {name=Mcs L=0.15 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -100 0 0 {name=Mfd L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 350 0 0 {name=Mns L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 170 0 0 {name=Cc W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 170 0 0 {name=Cc W=24.92 L=24.92 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 100 0 0 {name=Mf L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 350 0 0 {name=Mnf L=1 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1700 200 3 0 {name=Riso W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
