@@ -23,8 +23,6 @@ of vrep with no VDD in it} -1280 -425 0 0 0.2 0.2 {}
 T {R2 W 0.35 L 185, 186 k: M1 0.28 V
 under the CS gate; 2.9 uA from vrep;
 R1||R2 = 65 k: 20 ns, Re Y at g 0.01 mS} -1280 75 0 0 0.2 0.2 {}
-T {Cw_a 5f: estimated wiring of a
-(Cs, R1 and R2 to M1's gate)} -940 -15 0 0 0.2 0.2 {}
 T {Mc g5v0d10v5 W 10 nf 2 L 0.5: cascode,
 M1's drain at 0.9 to 1.0 V while dp
 goes up to 3.6 V; M1's |Vgd| stays 1.5 V} 120 -525 0 0 0.2 0.2 {}
@@ -49,8 +47,6 @@ passes Vsg/R3, about 7 uA} 270 -1330 0 0 0.2 0.2 {}
 T {M2 W 40 nf 8 L 1: 2 x Mpd,
 subthreshold at idle, pushes
 up to 80 uA into vg1} 680 -1225 0 0 0.2 0.2 {}
-T {Cw_dp 10f: estimated wiring of dp
-(Mc, R3, Mpd, M2 and M2r)} 180 -955 0 0 0.2 0.2 {}
 T {Mno W 6 nf 2 L 1: sinks from vrep
 what M2 pushes in through RA,
 net pull on vrep 2.0 to 3.5 uA} -880 -650 0 0 0.2 0.2 {}
@@ -66,19 +62,15 @@ of g's swing} 1270 -675 0 0 0.2 0.2 {}
 T {Rg W 1.41 L 16.2, 4 k:
 g's only DC path, keeps
 the RF at g off vg1} 1380 -1000 0 0 0.2 0.2 {}
-T {Cw_g 10f: estimated wiring of g
-(Cs and Rg to the CS gate)} 1720 -725 0 0 0.2 0.2 {}
 N -2000 -1400 -1680 -1400 {lab=vdd}
 N -1680 -1400 -380 -1400 {lab=vdd}
 N -380 -1400 20 -1400 {lab=vdd}
 N 20 -1400 250 -1400 {lab=vdd}
 N 250 -1400 570 -1400 {lab=vdd}
 N -2000 500 -1400 500 {lab=vss}
-N -1400 500 -1000 500 {lab=vss}
-N -1000 500 20 500 {lab=vss}
+N -1400 500 20 500 {lab=vss}
 N 20 500 400 500 {lab=vss}
 N 400 500 1150 500 {lab=vss}
-N 1150 500 1650 500 {lab=vss}
 N -1680 -1400 -1680 -1280 {lab=vdd}
 N -1680 -1220 -1680 -1050 {lab=vc}
 N -1680 -1050 -1680 -930 {lab=vc}
@@ -98,14 +90,11 @@ N -1850 -600 -1400 -600 {lab=vrep}
 N -1400 -600 -1400 -430 {lab=vrep}
 N -2000 -150 -1780 -150 {lab=g}
 N -1720 -150 -1400 -150 {lab=a}
-N -1400 -150 -1000 -150 {lab=a}
-N -1000 -150 -600 -150 {lab=a}
+N -1400 -150 -600 -150 {lab=a}
 N -600 -150 -20 -150 {lab=a}
 N -1400 -370 -1400 -150 {lab=a}
 N -1400 -150 -1400 70 {lab=a}
 N -1400 130 -1400 500 {lab=vss}
-N -1000 -150 -1000 -30 {lab=a}
-N -1000 30 -1000 500 {lab=vss}
 N 20 -470 20 -320 {lab=d1}
 N 20 -320 20 -180 {lab=d1}
 N 20 -120 20 0 {lab=s1}
@@ -115,8 +104,7 @@ N 150 0 400 0 {lab=s1}
 N 400 0 400 50 {lab=s1}
 N 400 110 400 500 {lab=vss}
 N 20 230 20 500 {lab=vss}
-N 20 -530 20 -1000 {lab=dp}
-N 20 -1000 20 -1100 {lab=dp}
+N 20 -530 20 -1100 {lab=dp}
 N -380 -1400 -380 -1230 {lab=vdd}
 N 20 -1400 20 -1230 {lab=vdd}
 N 250 -1400 250 -1230 {lab=vdd}
@@ -133,9 +121,6 @@ N 250 -1100 400 -1100 {lab=dp}
 N 400 -1100 480 -1100 {lab=dp}
 N 480 -1100 480 -1200 {lab=dp}
 N 480 -1200 530 -1200 {lab=dp}
-N 20 -1000 120 -1000 {lab=dp}
-N 120 -1000 120 -970 {lab=dp}
-N 120 -910 120 -880 {lab=vss}
 N -380 -1170 -380 -1000 {lab=nr}
 N -380 -1000 -380 -780 {lab=nr}
 N -680 -750 -520 -750 {lab=nr}
@@ -156,10 +141,7 @@ N 800 -800 800 -680 {lab=vg1}
 N 800 -620 800 -550 {lab=vrep}
 N 1150 -800 1150 -680 {lab=vg1}
 N 1150 -620 1150 500 {lab=vss}
-N 1530 -800 1650 -800 {lab=g}
-N 1650 -800 1800 -800 {lab=g}
-N 1650 -800 1650 -730 {lab=g}
-N 1650 -670 1650 500 {lab=vss}
+N 1530 -800 1800 -800 {lab=g}
 C {devices/iopin.sym} -2000 -150 0 1 {name=p1 lab=g}
 C {devices/iopin.sym} -2000 -900 0 1 {name=p2 lab=vrep}
 C {devices/iopin.sym} -2000 -1400 0 1 {name=p3 lab=vdd}
@@ -177,7 +159,6 @@ C {sky130_fd_pr/res_high_po.sym} -1400 -400 0 0 {name=R1 W=0.35 L=99 model=res_h
 C {devices/lab_pin.sym} -1420 -400 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -1400 100 0 0 {name=R2 W=0.35 L=185 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -1420 100 0 0 {name=l7 lab=vss}
-C {devices/capa.sym} -1000 0 0 0 {name=Cw_a value=5f}
 C {devices/lab_wire.sym} -600 -150 0 0 {name=l8 lab=a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -500 0 0 {name=Mc L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l9 lab=vss}
@@ -198,8 +179,6 @@ C {devices/lab_pin.sym} 230 -1200 0 0 {name=l17 lab=vss}
 C {devices/lab_wire.sym} 400 -1100 0 0 {name=l18 lab=dp}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 550 -1200 0 0 {name=M2 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 570 -1200 0 1 {name=l19 lab=vdd}
-C {devices/capa.sym} 120 -940 0 0 {name=Cw_dp value=10f}
-C {devices/lab_pin.sym} 120 -880 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -750 0 1 {name=Mno L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -720 -850 0 0 {name=l21 lab=vrep}
 C {devices/lab_pin.sym} -720 -750 0 0 {name=l22 lab=vss}
@@ -216,4 +195,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -650 0 0 {name=CB W=15.6 L=15.6 MF=1 mode
 C {sky130_fd_pr/res_high_po.sym} 1500 -800 3 0 {name=Rg W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -780 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1800 -800 0 1 {name=l31 lab=g}
-C {devices/capa.sym} 1650 -700 0 0 {name=Cw_g value=10f}
