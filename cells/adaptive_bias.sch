@@ -24,8 +24,8 @@ T {R2 W 0.35 L 185, 186 k: M1 0.28 V
 under the CS gate; 2.9 uA from vrep;
 R1||R2 = 65 k: 20 ns, Re Y at g 0.01 mS} -1280 75 0 0 0.2 0.2 {}
 T {Mc g5v0d10v5 W 10 nf 2 L 0.5: cascode,
-M1's drain at 0.9 to 1.0 V while dp
-goes up to 3.6 V; M1's |Vgd| stays 1.5 V} 120 -525 0 0 0.2 0.2 {}
+M1's drain at 0.9 to 1.0 V while dp goes
+up to 3.6 V; M1's |Vgd| 1.5 V at 1.2 V drive} 120 -525 0 0 0.2 0.2 {}
 T {M1 W 6 nf 2 L 0.15: two CS unit fingers,
 threshold tracks vrep; idle 0.7 uA tt,
 mean current exponential in drive} 120 -175 0 0 0.2 0.2 {}
