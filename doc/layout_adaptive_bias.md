@@ -22,4 +22,10 @@ Magic reports 267 fF of wiring, but about 78 fF of that is its own plate-to-plat
 (11.4 fF for the bare 11 by 11 um kit cell and 22.2 fF for a 15.6 by 15.6 um one). It sits in parallel with the
 MIM model, so the extracted netlist overstates Cs by 4.6 % and the bypass capacitors by about 4.5 %.
 
+The extracted cell still does its job. In the drive bench (`benches/blocks/ab_drive.sp`, tt) it raises g's mean by
+86.5 mV at 0.51 V peak and by 157.3 mV at 1.23 V, against 88.1 and 155.9 mV from the schematic, and g settles in
+270 ns after the drive comes on, against 269 ns. The idle bench gives the same 2.18 uA from vdd at 3.3 V and
+0.263 mS of conductance at g (0.265 mS from the schematic), while the susceptance at g grows from 0.19 to
+0.36 mS, about 11 fF more.
+
 ![adaptive_bias layout](layout_adaptive_bias.png)
