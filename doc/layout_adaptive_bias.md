@@ -24,8 +24,8 @@ MIM model, so the extracted netlist overstates Cs by 4.6 % and the bypass capaci
 
 The extracted cell still does its job. In the drive bench (`benches/blocks/ab_drive.sp`, tt) it raises g's mean by
 86.5 mV at 0.51 V peak and by 157.3 mV at 1.23 V, against 88.1 and 155.9 mV from the schematic, and g settles in
-270 ns after the drive comes on, against 269 ns. The idle bench gives 2.18 uA from vdd at 3.3 V (2.17 uA from the schematic) and
-0.263 mS of conductance at g (0.265 mS from the schematic), while the susceptance at g grows from 0.19 to
-0.36 mS, about 11 fF more.
+270 ns after the drive comes on, against 269 ns. The idle bench gives 2.18 uA from vdd at 3.3 V (2.17 uA from the
+schematic) and 0.263 mS of conductance at g (0.265 mS from the schematic), while the susceptance at g grows from
+0.19 to 0.36 mS, about 11 fF more.
 
 ![adaptive_bias layout](layout_adaptive_bias.png)
