@@ -20,25 +20,17 @@ feedback corner 52 MHz} 540 -210 0 0 0.2 0.2 {}
 T {M2 W 1200 nf 240 L 0.5: CG, 240 fingers of 5 um;
 at vcas 0.615 VDD (ss_cold) the CS drain keeps 0.33 V
 at the 50 mA peak (R4: 0.3 V); drain 0.56 pF
-with Cw_d (R6: at most 1.2 pF)} 860 115 0 0 0.2 0.2 {}
+with the 100 fF wire estimate (R6: at most 1.2 pF)} 860 115 0 0 0.2 0.2 {}
 T {M1 W 240 nf 80 L 0.15: CS, 80 unit fingers of 3 um,
 fixed (the replica is 1/10); 4 mA idle at Vgs 0.735
 (ff_hot) to 0.872 V (ss_cold); 40 to 42 mA peak
 at 12 dBm} 860 315 0 0 0.2 0.2 {}
-T {Cw_g 30f: gate bus of 80 fingers,
-Cin, Rf and Rg taps} -160 470 0 0 0.2 0.2 {}
-T {Cw_x 50f: CS drain to
-CG source strap} 1140 265 0 0 0.2 0.2 {}
-T {Cw_d 100f: CG drain bus
-and the route to rfout} 1240 75 0 0 0.2 0.2 {}
-T {Cw_*: estimated wire loads, dropped once drawn} 860 440 0 0 0.2 0.2 {}
 N -150 300 -30 300 {lab=in}
 N 30 300 150 300 {lab=g}
 N 150 300 270 300 {lab=g}
 N 150 -200 150 -100 {lab=g}
 N 150 -100 150 300 {lab=g}
 N 150 -100 270 -100 {lab=g}
-N 150 300 150 360 {lab=g}
 N 330 300 500 300 {lab=gi}
 N 500 300 680 300 {lab=gi}
 N 330 -100 400 -100 {lab=f}
@@ -46,44 +38,33 @@ N 400 -100 470 -100 {lab=f}
 N 530 -100 720 -100 {lab=d}
 N 720 -100 720 0 {lab=d}
 N 720 0 720 70 {lab=d}
-N 720 0 1220 0 {lab=d}
-N 1220 0 1340 0 {lab=d}
+N 720 0 1120 0 {lab=d}
 N 560 100 680 100 {lab=vcas}
 N 720 130 720 200 {lab=x}
 N 720 200 720 270 {lab=x}
-N 720 200 900 200 {lab=x}
-N 900 200 1120 200 {lab=x}
+N 720 200 800 200 {lab=x}
 N 720 100 840 100 {lab=vss}
 N 300 -120 300 -150 {lab=vss}
 N 720 300 840 300 {lab=vss}
 N 840 300 840 500 {lab=vss}
 N 720 330 720 500 {lab=vss}
 N 300 320 300 500 {lab=vss}
-N 150 420 150 500 {lab=vss}
-N 1120 260 1120 500 {lab=vss}
-N 1220 60 1220 500 {lab=vss}
-N 150 500 300 500 {lab=vss}
 N 300 500 720 500 {lab=vss}
 N 720 500 840 500 {lab=vss}
 N 840 500 1120 500 {lab=vss}
-N 1120 500 1220 500 {lab=vss}
-N 1220 500 1340 500 {lab=vss}
 C {devices/iopin.sym} -150 300 0 1 {name=p1 lab=in}
 C {devices/iopin.sym} 150 -200 3 0 {name=p2 lab=g}
-C {devices/iopin.sym} 1340 0 0 0 {name=p3 lab=d}
+C {devices/iopin.sym} 1120 0 0 0 {name=p3 lab=d}
 C {devices/iopin.sym} 560 100 0 1 {name=p4 lab=vcas}
-C {devices/iopin.sym} 1340 500 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} 1120 500 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 1 0 {name=Cin W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 300 3 0 {name=Rgs W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l1 lab=gi}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M1 L=0.15 W=240 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=M2 L=0.5 W=1200 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 900 200 0 0 {name=l2 lab=x}
+C {devices/lab_pin.sym} 800 200 0 1 {name=l2 lab=x}
 C {devices/lab_pin.sym} 840 100 0 1 {name=l3 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -100 1 0 {name=Rf W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -150 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 3 0 {name=Cf W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -100 0 0 {name=l5 lab=f}
-C {devices/capa.sym} 150 390 0 0 {name=Cw_g value=30f}
-C {devices/capa.sym} 1120 230 0 0 {name=Cw_x value=50f}
-C {devices/capa.sym} 1220 30 0 0 {name=Cw_d value=100f}
