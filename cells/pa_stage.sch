@@ -8,9 +8,11 @@ T {pa_stage: cascode gain stage with shunt feedback} -160 -340 0 0 0.4 0.4 {}
 T {Cin MIM 30 x 30, MF 2: 3.6 pF blocks the pin's DC
 so g keeps its bias (R1); -j18 ohm at 2.45 GHz,
 folded into match_in; bottom plate on the pin side} -160 410 0 0 0.2 0.2 {}
-T {Rgs W 5.73 L 0.5: 100 ohm, the stability knob;
+T {Rgs W 5.73 L 0.51: 100 ohm, the stability knob;
 least K (ff_cold, 0.5-10 GHz) 1.09 without it,
-1.40 with it (target 1.2), for 2.5 dB of gain} 320 340 0 0 0.2 0.2 {}
+1.40 with it (target 1.2), for 2.5 dB of gain.
+L is 0.51, not 0.5: at 0.5 the kit's generator leaves
+0.34 um of body, under Magic's 0.35 um (P+ poly.1a)} 320 340 0 0 0.2 0.2 {}
 T {Rf W 1.41 L 12: 3.0 kohm d-to-g feedback; at 1.2 kohm least K
 at ff_cold falls to 1.04, as the feedback turns regenerative
 where the stage lags past 90 deg; |S21| 13.3 dB tt, 11.9 dB ss_hot} 180 -290 0 0 0.2 0.2 {}
@@ -19,8 +21,8 @@ T {Cf MIM 22 x 22: 1 pF DC block for Rf,
 feedback corner 52 MHz} 540 -210 0 0 0.2 0.2 {}
 T {M2 W 1200 nf 240 L 0.5: CG, 240 fingers of 5 um;
 at vcas 0.615 VDD (ss_cold) the CS drain keeps 0.33 V
-at the 50 mA peak (R4: 0.3 V); drain 0.56 pF
-with the 100 fF wire estimate (R6: at most 1.2 pF)} 860 115 0 0 0.2 0.2 {}
+at the 50 mA peak (R4: 0.3 V); drain 0.70 pF
+as drawn (tt, extracted; R6: at most 1.2 pF)} 860 115 0 0 0.2 0.2 {}
 T {M1 W 240 nf 80 L 0.15: CS, 80 unit fingers of 3 um,
 fixed (the replica is 1/10); 4 mA idle at Vgs 0.735
 (ff_hot) to 0.872 V (ss_cold); 40 to 42 mA peak
@@ -58,7 +60,7 @@ C {devices/iopin.sym} 1120 0 0 0 {name=p3 lab=d}
 C {devices/iopin.sym} 560 100 0 1 {name=p4 lab=vcas}
 C {devices/iopin.sym} 1120 500 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 1 0 {name=Cin W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 300 300 3 0 {name=Rgs W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 300 3 0 {name=Rgs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l1 lab=gi}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M1 L=0.15 W=240 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=M2 L=0.5 W=1200 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
