@@ -1,4 +1,6 @@
 proc draw_pa_stage {outdir} {
+    set drcstate [drc status]
+    set unitstate [lindex [units] 0]
     drc off
     units microns
     cellname create pa_stage
@@ -201,4 +203,6 @@ proc draw_pa_stage {outdir} {
 
     select clear
     gds write $outdir/pa_stage.gds
+    units $unitstate
+    if {$drcstate} { drc on }
 }
