@@ -46,15 +46,16 @@ proc draw_pa_stage {outdir} {
     set yf 41.3
     set right [expr {$xf + 23.86}]
 
-    # Strap widths follow the kit's limits at 90 C (met1, met2 2.8 mA/um and
-    # met3 6.8 mA/um average; 6.1 and 14.9 rms) for 20 mA average and rms
-    # (50 mA peak) through the stage, with about twice that capacity
+    # Strap widths follow the kit's limits at 90 C (2.8 mA/um average and
+    # 6.1 rms on met1 and met2, 6.8 and 14.9 on met3). The stage draws up to
+    # 20 mA average and rms (50 mA peak), and each strap has about twice the
+    # capacity for its share
 
     # RF ground: 4 um of met2 + met3 (38 mA) under the CS sources
     apply $strap 33.0 0.0 95.0 4.0
 
     # CS: 80 unit fingers in one row with a tied-off nf 2 dummy at each end,
-    # sharing its guard ring; all three as the replica draws them
+    # sharing its guard ring. All three are drawn as the replica draws them
     apply $place nfet_01v8 M1 $xc $yc w 3 l 0.15 nf 80
     apply $place nfet_01v8 Mdl [expr {$xc - 2.10}] $yc w 3 l 0.15 nf 2
     apply $place nfet_01v8 Mdr [expr {$xc + 39.54}] $yc w 3 l 0.15 nf 2
@@ -70,7 +71,7 @@ proc draw_pa_stage {outdir} {
 
     # CS drains (odd) rise to x, sources (even) drop to vss. Each via run
     # covers only the end where its strap leaves, so that drain and source
-    # met2 never run side by side; 4 cuts carry a finger pair's 0.5 mA
+    # met2 never run side by side. Four cuts carry a finger pair's 0.5 mA
     for {set k 0} {$k <= 80} {incr k} {
         set x [expr {$xc + 0.57 + 0.48 * $k}]
         set x1 [expr {$x - 0.13}]
@@ -103,8 +104,8 @@ proc draw_pa_stage {outdir} {
     # Each row's drain met1 covers only the end its strap leaves from and
     # the source met1 the other end, and li over every gate (tied to its
     # pads) stands between drain and source li. Drain-to-source coupling
-    # fell from 129 to 29 fF; above 60 fF the stage's S22 passes 1 above
-    # 4.5 GHz (pa_sp.sp, tt)
+    # fell from 129 to 29 fF, and above 60 fF the stage's S22 passes 1
+    # above 4.5 GHz (pa_sp.sp, tt)
     set xbus [list [expr {$yc + 5.2}] [expr {$y1 - 0.45}]]
     set dbus {}
     for {set row 0} {$row < 5} {incr row} {
@@ -136,9 +137,9 @@ proc draw_pa_stage {outdir} {
         if {$row % 2} { lappend xbus {*}$bus } else { lappend dbus {*}$bus }
     }
 
-    # Buses 2.17 um, two rows' 8 mA each (21 mA); the first x bus 3.5 um
-    # (34 mA) for the 16 mA that rows 2 to 5 draw through it, then the x
-    # strap on the left, 3.8 um (36 mA)
+    # Buses 2.17 um (21 mA) for two rows' 8 mA. The first x bus, 3.5 um
+    # (34 mA), and the x strap on the left, 3.8 um (36 mA), carry the 16 mA
+    # that rows 2 to 5 draw
     foreach {b1 b2} $xbus {
         apply $strap [expr {$xg - 3.6}] $b1 [expr {$xg + 38.8}] $b2
     }
@@ -147,8 +148,8 @@ proc draw_pa_stage {outdir} {
     }
     apply $strap [expr {$xg - 3.6}] [lindex $xbus 0] [expr {$xg + 0.2}] [lindex $xbus end]
 
-    # d strap, 4 um of met3 (27 mA): rows 1 and 2 feed it 8 mA below Cf's
-    # plate. It stays off met2 to keep its coupling to the vcas riser low
+    # d strap, 4 um of met3 (27 mA). Below Cf's plate it carries the 8 mA of
+    # rows 1 and 2. It stays off met2 to keep its coupling to the vcas riser low
     apply $paint metal3 [expr {$xg + 39.3}] [lindex $dbus 0] $xf [lindex $dbus end]
 
     # vcas riser
