@@ -70,3 +70,22 @@ C {sky130_fd_pr/res_high_po.sym} 300 -100 1 0 {name=Rf W=1.41 L=12 model=res_hig
 C {devices/lab_pin.sym} 300 -150 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -100 3 0 {name=Cf W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -100 0 0 {name=l5 lab=f}
+T {Ccl MIM 30 x 30: 1.8 pF couples the clamp to g, so
+the clamp follows g's mean as the adaptive bias raises it} -160 540 0 0 0.2 0.2 {}
+T {Mcp, Mcn W 48 nf 16 L 0.15: anti-parallel diodes, off at
+the 12 dBm point's swing; they hold the gate to +5 dBm
+available at ss_cold (+2 dBm without them, R3)} -160 600 0 0 0.2 0.2 {}
+N 150 300 150 340 {lab=g}
+N 150 400 150 420 {lab=k}
+N 110 420 150 420 {lab=k}
+N 110 420 110 450 {lab=k}
+N 150 420 310 420 {lab=k}
+N 150 480 150 500 {lab=vss}
+N 310 480 310 500 {lab=vss}
+N 350 450 350 500 {lab=vss}
+N 150 500 300 500 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 370 0 0 {name=Ccl W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 130 450 0 0 {name=Mcp L=0.15 W=48 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 150 450 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 330 450 2 0 {name=Mcn L=0.15 W=48 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 310 450 0 0 {name=l7 lab=vss}
