@@ -5,6 +5,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # Batch xschem: no GUI, no ask; 'undo_type memory' lets several start at once.
 XSCHEM    := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 PYTHON    ?= python3
+SIGNOFF   := signoff
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 # The two leaves that stay schematic, as real subcircuits for the core bench
 SUBCKTS   := build/cells/subckt/trim_ladder.spice build/cells/subckt/cascode_divider.spice
@@ -12,8 +13,8 @@ DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout setup sim test check loadline vcas crossings plots clean
-all: netlists layout
+.PHONY: all netlists layout extracted setup sim test check loadline vcas crossings plots clean
+all: netlists layout extracted
 
 netlists: $(NETLISTS) $(SUBCKTS)
 
@@ -35,11 +36,20 @@ $(GDS) &: layout/aucab_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/aucab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for gds in $(GDS); do [ -s $$gds ] || { echo "Magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
 
+# Magic's extraction of each drawn leaf (capacitance only) through signoff's match, then its parallel
+# fingers merged into one device each: the benches simulate that netlist, about three times faster
+# than finger by finger, with every extracted capacitance kept.
+EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
+extracted: $(EXTRACTED)
+
+build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice benches/merged.py
+	$(SIGNOFF) extract benches/extraction.toml $*
+	$(PYTHON) benches/merged.py build/extracted/$*.spice $@
+
 clean:
 	rm -rf build
 
 # ---- the main job, the tests, and the sweeps recorded in docs ----
-SIGNOFF := signoff
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -53,7 +63,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # The README's test command: everything CI gates on. Both runs go to the end, then the first failure counts.
-check: netlists layout test
+check: netlists layout extracted test
 	status=0; \
 	$(SIGNOFF) run signoff/aucab_core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/aucab.toml || status=$$?; \
@@ -75,7 +85,7 @@ plots: layout
 # The six crossings outside the locked corners, each bench once (outside CI; results in doc/crossings.md).
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_low_passives ff_high_passives sf fs
 CROSSING_BENCHES := idle loop startup sp function large
-crossings: netlists layout
+crossings: netlists layout extracted
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSINGS); do \

@@ -8,11 +8,11 @@ T {pa_stage: cascode gain stage with shunt feedback} -160 -340 0 0 0.4 0.4 {}
 T {Cin MIM 30 x 30, MF 2: 3.6 pF blocks the pin's DC
 so g keeps its bias (R1); -j18 ohm at 2.45 GHz,
 folded into match_in; bottom plate on the pin side} -160 410 0 0 0.2 0.2 {}
-T {Rgs W 5.73 L 0.51: 100 ohm, the stability knob;
-least K (ff_cold, 0.5-10 GHz) 1.09 without it,
-1.40 with it (target 1.2), for 2.5 dB of gain.
-L is 0.51, not 0.5: at 0.5 the kit's generator leaves
-0.34 um of body, under Magic's 0.35 um (P+ poly.1a)} 320 340 0 0 0.2 0.2 {}
+T {Rgs, Rgs2 W 5.73 L 0.51 in parallel: 50 ohm of series gate
+resistance, the stability knob. 100 ohm held K at ff_cold at 1.40
+and cost 1.1 dB at ss_hot once drawn; 50 ohm keeps K above 1.5
+(sp bench, extracted). L is 0.51, not 0.5: at 0.5 the kit's
+generator leaves 0.34 um of body, under Magic's 0.35 um (P+ poly.1a)} 320 340 0 0 0.2 0.2 {}
 T {Rf W 1.41 L 12: 3.0 kohm d-to-g feedback; at 1.2 kohm least K
 at ff_cold falls to 1.04, as the feedback turns regenerative
 where the stage lags past 90 deg; |S21| 13.3 dB tt, 11.9 dB ss_hot} 180 -290 0 0 0.2 0.2 {}
@@ -61,6 +61,10 @@ C {devices/iopin.sym} 560 100 0 1 {name=p4 lab=vcas}
 C {devices/iopin.sym} 1120 500 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 1 0 {name=Cin W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 300 300 3 0 {name=Rgs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 180 3 0 {name=Rgs2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 200 0 1 {name=l8 lab=vss}
+N 270 180 270 300 {lab=g}
+N 330 180 330 300 {lab=gi}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l1 lab=gi}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M1 L=0.15 W=240 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=M2 L=0.5 W=1200 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
