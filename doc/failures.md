@@ -149,3 +149,90 @@ with a linear input, the gate's parallel resistance would have to fall from abou
 Attempt 2 is kept in pa_stage (Ccl, Mcp, Mcn). The CS rows cs_vgs_peak and cs_vgd_peak stay
 pending with its figures; M1's rows are met. The absolute-maximum input rises from +2 to +5 dBm,
 so the function rows' +3 dBm now lies below it at every corner (row stress_safe).
+
+## Layout: pa_stage
+
+24. **Rgs at L 0.5 failed Magic's DRC.** One `xhrpoly resistor width < 0.35um (P+ poly.1a)` error in
+   Rgs, from Magic only; KLayout passed it. Cause: at L 0.5 the kit's res_high_po generator leaves
+   0.34 um of resistor body between the two contact heads (every width fails the same way, L 0.51
+   passes). Fix: Rgs at L 0.51 in the schematic and the layout, 101.6 instead of 101.1 ohm at tt.
+   Run: `signoff run signoff/aucab_core.toml --only drc,lvs,pex`, first cut.
+25. **Wide-metal spacing on met2 and met3.** The 3.3 um x strap stood 0.24 um from the CG source
+   straps (0.28 um needed for met2 wider than 3 um), and the 3.6 um x bus 0.33 um from the CS gate
+   rungs (0.4 um needed on met3). Fix: the strap's edge moved 0.1 um away and the bus moved 0.1 um
+   up. Run: the same, first cut.
+26. **met3 enclosure of via2 on the buses.** 402 KLayout and 6 Magic errors along bus edges, down to
+   0.025 um of enclosure. Cause: Magic places via2 cuts on a global grid, so painting the via over
+   the whole bus left cuts next to its edge. Fix: via2 painted 0.1 um inside the met2 and met3 of
+   every bus. Run: the same, second cut.
+27. **S22 above 1 from drain-to-source coupling in the CG.** With 129 fF between d and x, least K
+   over 0.5 to 10 GHz was -6.2 (schematic 1.74) and |S22| passed 1 at 4.5 GHz. Cause: the CG's gate
+   is AC ground, so a capacitance from its drain to its source, with the source's own capacitance,
+   gives the drain a negative conductance. Replacing only that capacitance in the netlist gave
+   least K 1.82 at 40 fF, 0.38 at 60 fF and -1.71 at 80 fF. The coupling comes from the drain and
+   source stripes side by side in every finger (li, met1 and met2). Fix: via runs only at the end
+   where each strap leaves (129 fF, from 192 fF in the first cut), the CG's drain and source met1
+   at opposite ends of the finger (generator options viasrc and viadrn anchored, 74 fF, least K
+   -1.1), and li over every CG gate, tied to its pads, between the drain and source li (29 fF,
+   least K 1.84). The screen moves the coupling to vcas, which adds to the drain's capacitance
+   (0.70 pF drawn, 0.49 pF in the schematic). Run: `benches/blocks/pa_sp.sp` on each extraction.
+28. **Gain 0.7 to 1.3 dB under the schematic (not fixed).** 12.20 against 13.31 dB at tt, 10.59
+   against 11.93 dB at ss_hot, 13.84 against 14.55 dB at ff_cold. Cause: 37 fF from the CS gate to
+   vss and 14 fF to x, most of it from the li and met1 source and drain stripes beside each poly
+   finger of the kit's unit device, which the transistor model does not carry. With the gate
+   straps still over the guard ring (44 and 17 fF), zeroing these two in the netlist brought back
+   0.7 and 0.6 dB, and retuning match_in's Cs and Lin 0.2 dB at most; retuning match_out's choke
+   brings back nothing. Keeping the straps on the pad rows saved 9 fF. The unit finger must stay
+   the replica's, so the rest is a matter for the input network or the stage's gain. Runs:
+   `benches/blocks/pa_sp.sp` at tt, ff_cold, ss_hot, ss_cold and ff_hot.
+
+## Layout: adaptive_bias
+
+29. **Snake resistors too long in LVS.** R1, R2 and R3 were first drawn as res_high_po snakes whose segments had been
+   lengthened by 0.702 um per bend, the shortfall of a test snake (nx 6, l 99). LVS then read R1 at L 100.36
+   against 99, R2 at 190.02 against 185 and R3 at 155.04 against 150. Cause: Magic's length for a snake does not
+   fall by a fixed amount per bend. It was 2.86 um short at nx 7 and 1.99 um at nx 11, and it alternates by about
+   0.5 um with the 5 nm grid parity of l (R1 read 98.75, 99.32, 98.82 and 99.39 um at l 14.59 to 14.605). Fix:
+   segment lengths tuned against the extraction (l 14.63, 17.08 and 13.815), which gives 99.03, 185.02 and
+   149.985 um. Run: `signoff extract signoff/aucab_core.toml adaptive_bias`.
+30. **Metal1 area at Ml's spare gate contact.** KLayout m1.6 and Magic met1.6 flagged Ml's bottom gate contact, a
+   0.29 by 0.23 um pad from the generator (0.067 um2 against 0.083) that nothing connects to. Fix: the pad widened
+   to 0.6 um in the top cell. Run: `signoff run signoff/aucab_core.toml --only drc,lvs,pex`.
+31. **Metal3 area at three via stacks.** m3.6 flagged the stacks from metal1 or metal2 up to metal4 (vc at Cvc, s1 at
+   Cs1, g at Rg), where metal3 was only the 0.4 um landing (0.16 um2 against 0.24). Fix: 0.4 by 0.7 um metal3
+   pads. Same run.
+32. **Via2 too close to the MIM.** The first vss connection put a via2 row along the top edge of the three grounded
+   bottom plates, 234 cuts within 0.1 um of the capm (capm.8, via2.4), since a plate extends only 0.2 um beyond
+   its capm. Fix: a metal3 strip above each plate's top edge and the via2 row there, over the vss rail. Same run.
+33. **Mirror row ends (found on review of the first clean layout).** The row M2, M2r, Mpd, M2r, M2 put both M2
+   units at the ends of the common n-well, so only M2 had fingers 1.3 um from the well edge. Well proximity would
+   then shift M2 against M2r, which the simulation does not show because the instances carry no well distances.
+   Fix: Mpb moved down into the free area on the left and a dummy unit added at each end of the row. LVS drops the
+   shorted dummies. Same run.
+
+## Layout: replica_mirror
+
+34. **Cc extracted as two capacitors.** LVS found two cap_mim_m3_1 groups, one with its top plate on
+   an unnamed net. Cause: the generator's 2 x 2 array leaves its two top-plate columns apart, and
+   each plate reaches the array's upper edge only through a 0.5 um neck in the middle of the
+   column; the met4 connectors of the first cut sat beside the necks and touched nothing. Fix: the
+   connectors reach down onto the plates. Run: `signoff extract`, first layout.
+35. **HVNTM spacing in the n mirror.** 0.68 um between the HVNTM of neighbouring thick-oxide nfets
+   (0.7 required) wherever their rings were shared. Cause: each generated device draws its own
+   HVNTM 0.34 um inside its abutment box, so abutted devices come 0.68 um apart. Fix: Mns, Mnd, Mnf
+   and Mf 1 um apart, each in its own ring. Run: `signoff run`, KLayout hvntm.2 and Magic.
+36. **Via1 enclosure on the source and drain strips.** Magic's via.5a (met1 overlap of via1 in one
+   direction) at every strap via. Cause: a via1 is 0.26 um wide and the generated strips 0.23 um,
+   so the strip met1 beyond the via is narrower than the via. Fix: a 0.32 um met1 pad under each
+   strap via. Run: `signoff run`, Magic.
+37. **Via2 enclosure.** KLayout via2.5 and Magic via2.4a at the nb stack and at vias drawn as wide
+   as their met3 line. Fix: every via2 0.1 um inside its met3 and met2, with a met2 pad in each
+   via1 and via2 stack. Run: `signoff run`.
+38. **fg's via stack too close to Cc's bottom plate.** capm.11 (Magic, 1.34 um) and capm.2b_a
+   (KLayout, 1.2 um) with the met3 of fg's stack 0.6 um from the bottom plate. Fix: the stack moved
+   1.7 um from the array and fg reaches the top plate on met4. Run: `signoff run`.
+39. **Met1 spacing and mcon enclosure on the ring ties.** The tie bar along the bottom rings ended
+   0.015 um under the generated ring metal, leaving 0.05 um gaps between neighbouring rings' metal
+   and too little met1 over the mcon, and the Mcs gate strap came 0.13 um from the last source via.
+   Fix: the bar's top edge raised to 3.2 um and the gate strap moved out by 0.06 um. Run:
+   `signoff run`, KLayout m1.2, 791_m1.4 and Magic met1.2, met1.4.
