@@ -182,27 +182,91 @@ proc draw_pa_stage {outdir} {
     move to 0 3.8
     apply $paint metal4 15.0 64.6 58.8 66.6
 
-    # Rgs, then free room up to the CS for a gate clamp
-    apply $place res_high_po_5p73 Rgs 0 0 l 0.51
-    rotate 90
-    select cell Rgs
-    move to 33.5 4.4
+    # Rgs and Rgs2 in parallel, stacked with their g ends on the left. The
+    # rings stand 0.27 um apart, joined on li, as the resistor implants
+    # must keep 0.84 um between them (rpm.2)
+    foreach name {Rgs Rgs2} y {4.4 11.7} {
+        apply $place res_high_po_5p73 $name 0 0 l 0.51
+        rotate 90
+        select cell $name
+        move to 33.5 $y
+        apply $stack {via1 via2 via3} 34.6 [expr {$y + 1.2}] 36.2 [expr {$y + 6.2}]
+        apply $stack {via1 via2} 37.1 [expr {$y + 1.0}] 38.7 [expr {$y + 2.6}]
+    }
+    apply $paint locali 33.68 11.5 39.65 12.1
     apply $paint metal4 20.0 5.6 36.3 10.6
-    apply $stack {via1 via2 via3} 34.6 5.6 36.2 10.6
-    apply $stack {via1 via2} 37.1 5.4 38.7 7.0
-    apply $paint metal3 37.0 [expr {$yc + 0.1}] 38.8 7.1
+    apply $paint metal4 34.5 5.6 36.3 17.9
+    apply $paint metal3 37.0 [expr {$yc + 0.1}] 38.8 14.4
     apply $paint mcon 34.0 4.58 39.3 4.75
     apply $paint metal1 33.9 2.8 39.4 4.81
     apply $paint via1 34.0 2.9 39.3 3.8
 
+    # Gate clamp in its own column left of Cin, 50 um from x and d. Mcp
+    # and Mcn share one ring, and each device's drains (odd strips) are tied
+    # to its gate bars. The vss strap, which runs under Cin to the RF
+    # ground, and the k bar are 3 and 2 um wide (18 and 12 mA rms on met2
+    # alone) for the clamp's 10 mA peak
+    set xclamp -19.92
+    set yclamp 3.6
+    apply $strap [expr {$xclamp - 0.6}] 0.0 33.0 3.0
+    apply $place nfet_01v8 Mcp $xclamp $yclamp w 3 l 0.15 nf 16
+    apply $place nfet_01v8 Mcn [expr {$xclamp + 8.82}] $yclamp w 3 l 0.15 nf 16
+    foreach device {Mcp Mcn} x0 [list $xclamp [expr {$xclamp + 8.82}]] {
+        apply $paint metal1 [expr {$x0 + 0.6}] [expr {$yclamp + 0.1}] [expr {$x0 + 8.0}] [expr {$yclamp + 0.625}]
+        apply $paint metal1 [expr {$x0 + 0.6}] [expr {$yclamp + 3.945}] [expr {$x0 + 8.0}] [expr {$yclamp + 4.45}]
+        # k strips rise to the k bar, vss strips drop to the strap
+        for {set k 0} {$k <= 16} {incr k} {
+            set x [expr {$x0 + 0.57 + 0.48 * $k}]
+            set x1 [expr {$x - 0.13}]
+            set x2 [expr {$x + 0.13}]
+            set gate [expr {$k % 2}]
+            if {$gate == ($device eq "Mcp")} {
+                apply $paint via1 $x1 [expr {$yclamp + 2.45}] $x2 [expr {$yclamp + 3.73}]
+                apply $paint metal2 $x1 [expr {$gate ? $yclamp + 0.2 : $yclamp + 2.45}] $x2 [expr {$yclamp + 5.3}]
+            } else {
+                apply $paint via1 $x1 [expr {$yclamp + 0.85}] $x2 [expr {$yclamp + 2.13}]
+                apply $paint metal2 $x1 2.9 $x2 [expr {$gate ? $yclamp + 4.37 : $yclamp + 2.13}]
+            }
+            if {$gate} {
+                apply $paint via1 $x1 [expr {$yclamp + 0.2}] $x2 [expr {$yclamp + 0.57}]
+                apply $paint via1 $x1 [expr {$yclamp + 4.0}] $x2 [expr {$yclamp + 4.37}]
+            }
+        }
+    }
+    # Ring ties at both ends, then the k bar
+    foreach x [list $xclamp [expr {$xclamp + 17.64}]] {
+        apply $paint mcon [expr {$x - 0.085}] [expr {$yclamp + 0.3}] [expr {$x + 0.085}] [expr {$yclamp + 4.3}]
+        apply $paint metal1 [expr {$x - 0.2}] 2.1 [expr {$x + 0.2}] [expr {$yclamp + 4.3}]
+        apply $paint via1 [expr {$x - 0.13}] 2.2 [expr {$x + 0.13}] 2.8
+    }
+    apply $strap [expr {$xclamp + 0.3}] [expr {$yclamp + 5.0}] [expr {$xclamp + 17.3}] [expr {$yclamp + 7.0}]
+
+    # Ccl stands on the k bar with its bottom-plate contact down. g reaches
+    # its top plate on met5, over the in contact of Cin. The via4 pads stay
+    # off both MIMs, since via4 over a MIM breaks up its via3 contact: on
+    # the left in the gap beside Ccl, on the right between Cin's two units
+    apply $place cap_mim_m3_1 Ccl 0 0 w 30 l 30
+    rotate 90
+    select cell Ccl
+    move to -32.4 [expr {$yclamp + 6.5}]
+    apply $paint metal4 -2.6 33.4 -0.4 36.6
+    apply $paint via4 -1.7 33.6 -0.52 36.4
+    apply $paint metal4 1.8 34.3 5.0 36.5
+    apply $paint via4 2.0 34.81 4.8 35.99
+    apply $paint metal5 -1.92 33.4 5.0 36.6
+
+    # in, 4 um (27 mA rms) for the drive, out to the left edge above Ccl
+    apply $paint metal3 -32.4 48.0 0.5 52.0
+
     # Ports, then the inner nets that benches probe
-    apply $label in metal3 0.0 10.0 1.0 20.0 1
+    apply $label in metal3 -32.4 48.0 -31.4 52.0 1
     apply $label g metal4 20.0 65.6 30.0 66.6 2
     apply $label d metal3 [expr {$right - 0.5}] 45.0 $right 60.0 3
     apply $label vcas metal1 [expr {$right - 1.0}] 11.0 $right 12.0 4
     apply $label vss metal2 60.0 0.0 80.0 1.0 5
     apply $label gi metal3 42.0 [expr {$yc + 0.1}] 44.0 [expr {$yc + 0.65}]
     apply $label x metal2 70.0 [expr {$yc + 6.0}] 72.0 [expr {$yc + 8.0}]
+    apply $label k metal3 -12.0 [expr {$yclamp + 5.2}] -10.0 [expr {$yclamp + 6.8}]
 
     select clear
     gds write $outdir/pa_stage.gds

@@ -1,8 +1,9 @@
-# Aucab design notes: the first cut, and where it departs from the plan
+# Aucab design notes
 
 The plan is the Aucab architecture (its sections Blocks, Operating modes, Budgets and Benches). This
-page says how each block was built and where, and why, the first cut differs from that plan. Figures
-are from the schematic; each names its run.
+page says how each block was built and where, and why, the design differs from that plan. Each
+figure names its run and whether it comes from the schematic or from the extracted layout of the
+drawn core (pa_stage, adaptive_bias and replica_mirror; doc/layout.md).
 
 ## pa_stage
 
@@ -10,26 +11,36 @@ are from the schematic; each names its run.
   Vgs for 4 mA runs from 0.735 V (ff_hot) to 0.872 V (ss_cold) (block runs, doc/sweeps.md).
 - CG nfet_g5v0d10v5 W 1200 nf 240 L 0.5. **Departure:** the plan's budget pointed at a CG near
   400 um; R4's headroom (0.3 V on the CS drain at the 50 mA peak at ss_cold) needed 1200 um at
-  vcas = 0.615 VDD (a DC sweep showed 1000 um reaching only 45 mA). Its drain capacitance is still
-  0.56 pF with the wire load, inside R6's 1.2 pF (both from development runs of the pa_stage
-  designer at ss_cold and tt, schematic, not kept).
+  vcas = 0.615 VDD (a DC sweep showed 1000 um reaching only 45 mA). Drawn, its drain capacitance is
+  0.57 pF at tt (drain bench, extracted), inside R6's 1.2 pF.
 - Cin 3.6 pF (MIM 30 x 30, MF 2). **Departure:** the plan said about 10 pF. 3.6 pF blocks DC just as
   well (R1), its -j18 ohm is folded into match_in, and a smaller Cin shortens the gate bias's time
   constant through Rg (see adaptive_bias, settling).
-- Rgs, 100 ohm in series with the CS gate. **Addition:** the plan names gate resistance as a
-  stability knob; with it the least K at ff_cold went from 1.09 to 1.40 (`benches/blocks/pa_sp.sp`, schematic), for
-  2.5 dB of gain. The node `g` of the plan is the pa_stage pin; the device's own gate is `gi`.
+- Rgs and Rgs2, 50 ohm in series with the CS gate. **Addition:** the plan names gate resistance as a
+  stability knob. The first cut had 100 ohm (least K at ff_cold 1.09 without it, 1.40 with it on
+  the schematic). Once drawn, the stage's drain-to-source and gate parasitics cost 1.4 dB at ss_hot
+  and left K higher than before, so the resistance was halved to win back gain (doc/failures.md,
+  entry 40). The node `g` of the plan is the pa_stage pin; the device's own gate is `gi`.
 - Rf 3.0 kohm with Cf 1 pF from d to g. Stronger feedback (1.2 kohm) made K fall below 1 at 7 to
   9 GHz (doc/failures.md, entry 2).
+- **Addition (R3, R17):** a gate clamp, Ccl (1.8 pF) from g to a node k with two anti-parallel
+  diode-connected nfet_01v8 (W 48 nf 16) from k to vss. The coupling capacitor lets the clamp follow
+  g's mean as the adaptive bias raises it, so it limits the swing and not the bias. It is the second
+  of three recorded attempts (doc/failures.md, entries 21 to 23); it keeps M1 within 1.8 V to
+  +10 dBm and the whole part within its ratings to the absolute-maximum input that the README
+  states, but the CS device's |Vgs| still passes 1.8 V above that input.
 
 ## Networks and load line
 
-match_out presents 90 ohm at the drain: a 3.78 nH choke (Q 15) that also resonates the drain
-capacitance, and a 1.295 pF series MIM to the 50 ohm load. 90 ohm came from the swept-load run
-(R5; `make loadline`, doc/sweeps.md): every load line from 60 to 120 ohm kept compression at
-ss_cold inside 1 dB, PAE at the fast corners and gain at ss_hot rose with R_L, and the ss_cold
-headroom fell beyond 90 ohm. match_in is a series 0.461 pF MIM and a 6.66 nH shunt inductor, the
-conjugate of the stage's input with Cin folded in.
+match_out presents 90 ohm at the drain: a choke (Q 15) that also resonates the drain capacitance,
+and a 1.295 pF series MIM to the 50 ohm load. 90 ohm came from the swept-load run (R5;
+`make loadline`, doc/sweeps.md): every load line from 60 to 120 ohm kept compression at ss_cold
+inside 1 dB, PAE at the fast corners and gain at ss_hot rose with R_L, and the ss_cold headroom fell
+beyond 90 ohm. Both networks were retuned to the extracted core (R16): the choke from 3.78 to 3.5 nH
+for the drain's 0.57 pF (was 0.46 pF on the schematic), and match_in from 0.46 pF and 6.66 nH to
+0.53 pF and 4.75 nH, which won back 1.2 dB at tt and 1.4 dB at ss_hot (core bench, swept at tt
+and ss_hot with the clamp and Rgs of 50 ohm in place). The choke barely moves the gain, since the
+output is set for the load line, not matched.
 
 ## cascode_divider
 
@@ -112,3 +123,30 @@ M2 pushes there under drive) until the gate's DC, RF off, equals that mean, and 
 chain saturates (the gate stops at 0.93 V at ss_cold with IREF up to 320 uA, short of the 0.94 V
 needed), and forcing the drive current reproduces the driven state more closely: under drive the
 replica stays at its idle point and only vg1 moves.
+
+## Schematics
+
+Every leaf in `cells/` is an xschem schematic drawn by hand, wired as the circuit flows, with each
+device's size and its reason in a note beside it. They replaced schematics that a script had
+written from device tables (a column of devices joined by labels). Before the drawn leaves lost
+their estimated wire loads, each new netlist was compared with the old one by netgen, with the
+kit's setup file:
+
+    netgen -batch lvs "old/CELL.spice CELL" "new/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl CELL.out
+
+on copies of both netlists with xschem's commented `**.subckt` lines made real. Every cell gave
+"Circuits match uniquely":
+
+| cell | devices (old, new) | nets (old, new) | notes |
+|---|---|---|---|
+| pa_stage | 9, 9 | 8, 8 | device lines also identical token by token |
+| adaptive_bias | 22, 22 | 11, 11 | also with the devices compared as transistors (W, L, nf) |
+| replica_mirror | 14, 14 | 12, 12 | sorted device lines identical |
+| trim_ladder | 16, 16 | 17, 17 | netgen merges series resistors before it counts |
+| cascode_divider | 4, 4 | 3, 3 | as trim_ladder |
+
+The kit's devices are black boxes to netgen in these runs, so sizes were compared by the device
+lines (or, for adaptive_bias, by a second run with the devices as transistors). After the check
+the drawn leaves lost their Cw_* loads, replica_mirror's Cc became four 24.92 um MIM units (the
+generator draws at most 30 um a side; 5.03 pF at tt, as before), Rgs went to L 0.51 (doc/failures.md,
+entry 24), and pa_stage gained its gate clamp and a second Rgs.

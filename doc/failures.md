@@ -147,8 +147,10 @@ with a linear input, the gate's parallel resistance would have to fall from abou
 30 ohm, about 10 dB less gain against the 1.7 dB that the gain row has left at ss_hot.
 
 Attempt 2 is kept in pa_stage (Ccl, Mcp, Mcn). The CS rows cs_vgs_peak and cs_vgd_peak stay
-pending with its figures; M1's rows are met. The absolute-maximum input rises from +2 to +5 dBm,
-so the function rows' +3 dBm now lies below it at every corner (row stress_safe).
+pending with its figures; M1's rows are met. On the schematic the absolute-maximum input rose from
++2 to +5 dBm. On the extracted core, with match_in retuned (entry 40), more of the source's power
+reaches the gate and it is +3 dBm (ss_cold): the function rows' +3 dBm lies at the absolute maximum,
+not above it (row stress_safe).
 
 ## Layout: pa_stage
 
@@ -236,3 +238,27 @@ so the function rows' +3 dBm now lies below it at every corner (row stress_safe)
    and too little met1 over the mcon, and the Mcs gate strap came 0.13 um from the last source via.
    Fix: the bar's top edge raised to 3.2 um and the gate strap moved out by 0.06 um. Run:
    `signoff run`, KLayout m1.2, 791_m1.4 and Magic met1.2, met1.4.
+
+## Integration of the extracted core
+
+40. **Gain at ss_hot fell to 9.6 dB once the core was drawn and clamped.** Whole amplifier, sp bench
+    at ss_hot, extracted leaves with their fingers merged: 10.28 dB without the clamp (11.72 dB on
+    the schematic), 9.60 dB with it, against the 10 dB row. Cause: the drawn stage's parasitics
+    (entry 28) and the clamp's loading of g detuned match_in, which was designed on the schematic,
+    and the drain capacitance grew from 0.46 to 0.57 pF. Fix: Rgs halved to 50 ohm (10.71 dB), then
+    both networks retuned to the extracted core (about 12.1 dB at ss_hot and 13.6 dB at tt in the
+    core bench). Runs: sp bench at ss_hot on copies of the project with a hand-made extraction of
+    the clamp; core bench swept over match_in's Cs and Lin and the choke at tt and ss_hot.
+
+## Layout: gate clamp
+
+41. **via4 on the MIM top plates broke their contacts.** The first met5 bridge from g to Ccl's top
+    plate had its via4 pads over both MIMs, and Magic reported 6 of 'MiM cap contact width < 0.32um
+    (via3.1 + 2 * via3.4)' at the pad edges (KLayout passed). Cause: Magic's MIM contact is the via3
+    layer over the cap, and painting via4 on it cuts it into slivers. Fix: both via4 pads moved off
+    the MIMs, one on a met4 tab in the 2 um gap between Ccl and Cin, the other in the gap between
+    Cin's two units. Run: `signoff run signoff/aucab_core.toml --only drc,lvs,pex`.
+42. **The met5 bridge was 1.58 um wide where it met the tab.** 2 KLayout (m5.1) and 5 Magic
+    (met5.1) errors. Cause: the bridge was drawn as a vertical and a horizontal piece, and the
+    vertical one was 0.02 um under the 1.6 um minimum. Fix: one met5 rectangle 3.2 um high over both
+    pads. Run: `signoff run signoff/aucab_core.toml --only drc`.

@@ -12,7 +12,7 @@ The picture is drawn by `doc/layout_plot.py` (`make plots`) from the GDS of the 
 
 | leaf | size | area | extracted wiring | ports, where they leave |
 |---|---|---|---|---|
-| pa_stage | 120 x 67 um before the clamp | see the README | see the README | in left (met3), g top (met4), d right (met3), vcas right (met1), vss bottom (met2) |
+| pa_stage | 152 x 67 um | 10245 um2 | 1009 fF | in left (met3), g top (met4), d right (met3), vcas right (met1), vss bottom (met2) |
 | adaptive_bias | 74.5 x 60 um | 4470 um2 | 267 fF | g bottom (met4), vrep left (met2), vdd and vss rails across the top and bottom |
 | replica_mirror | | 8493 um2 | 797 fF | ibias and vcas left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
 
@@ -38,10 +38,19 @@ source met1 sit at opposite ends of each finger, and li over every CG gate scree
 the source li. That brought it to 29 fF, and moved 170 fF onto vcas, an AC ground, which adds to the
 drain capacitance that match_out's choke resonates (row drain_cap).
 
-Cin fills the left side, mirrored so that its bottom-plate contact faces the in pin. Rgs and Rgs2
-sit beside the CS gate bar. Cf abuts the d strap with its bottom plate and Rf runs along the top
-edge. The gate clamp (Ccl, Mcp, Mcn) is placed as doc/failures.md's section "Layout: gate clamp"
-and the note below describe.
+Cin stands left of the arrays, mirrored so that its bottom-plate contact faces the left edge, and
+Rgs and Rgs2 are stacked beside the CS gate bar, their rings joined on li. Cf abuts the d strap
+with its bottom plate and Rf runs along the top edge, so the only long route is the met4 line from
+f and g, kept clear of the array's buses.
+
+The gate clamp has its own column left of Cin, about 50 um from the x and d buses that carry the
+output swing. Mcp and Mcn share one guard ring over a vss strap that runs under Cin to the RF
+ground, and Ccl stands on the 2 um k bar above them with its bottom-plate contact facing down, so k
+is no longer than that bar (sized for 12 mA rms against the clamp's 10 mA peak). g reaches Ccl's
+top plate over a short met5 bridge across Cin's in contact, and in leaves the left edge on a 4 um
+met3 route above Ccl. The clamp adds about 5 fF to g and puts 49 fF from k to vss. Magic also
+reports each MIM's own plate overlap beside it (79 fF on Ccl, 162 fF on Cin), in parallel with the
+MIM model.
 
 ## adaptive_bias
 
