@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
-"""Aucab idle bench: trim at 27 C and 3.3 V, then RF off at the point's own temperature and supply,
-in ONE ngspice session, so that the trim and the point share one circuit and one mismatch draw (R8).
+"""Aucab idle bench: trim at 27 C and 3.3 V, then RF off at the point's own temperature and supply."""
 
-signoff runs it as a command bench for each corner, point (`at` temp and vdd) and mismatch sample,
-with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_TEMP and $SIGNOFF_VDD. It prints:
-    drain_ma         idle drain current after trim, RF off, at the point (the drain feed's mean, from a transient)
-    untrimmed_ma     the same at the mid code 1000
-    quiescent_mw     power from every supply at the trimmed code
-    code             the code the trim chose
-    vds_gap_mv       |replica CS Vds - gain CS Vds| at the point, trimmed (R2)
-    gate_offset_mv   the CS gate's DC less vrep, RF off (the adaptive bias's idle offset)
-    trim_temp_c trim_vdd_v point_temp_c point_vdd_v   what the simulator read back in each phase
-A rejected part, a failed simulation or a read-back that differs from what was asked exits non-zero.
-"""
+# Trim and point share one ngspice session, so one circuit and one mismatch draw (R8). A bad
+# reading, a failed simulation or a read-back that differs from what was asked exits non-zero.
 
 import os
 import sys
@@ -32,13 +22,20 @@ def main():
     part = tester.SimulatedTester(header, netlist, folder)
     try:
         part.set_conditions(27.0, 3.3)
-        result = trim.trim(part.measure)
+        try:
+            result = trim.trim(part.measure)
+        except trim.RejectedPart as rejection:
+            # a rejected part is a measured outcome, not a failed run: it has no trimmed figures
+            print(f"idle: the trim rejected the part: {rejection.reason}")
+            print("trim_rejected = 1")
+            return
         part.set_conditions(temp_c, vdd_v)
         trimmed = part.point(result.code, "point")
         untrimmed = part.point(8, "untrimmed")
     finally:
         part.close()
     figures = {
+        "trim_rejected": 0,
         "code": result.code,
         "trim_drain_ma": result.drain_ma,
         "drain_ma": trimmed["drain_ma"],
