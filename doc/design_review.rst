@@ -28,15 +28,16 @@ configurations, whole), and its figures are on the extracted layout of the three
        gate side; Cin folded into match_in.
      - idle bench at tt, ss_cold and ff_cold (9 supply and temperature points each) and function
        bench at every corner; ``benches/blocks/r1_pin_dc.py`` with the pin at 0 V and 1 V DC
-       (schematic): the drain current moved by 0.1 uA at most.
+       (first cut, schematic): the drain current moved by 0.1 uA at most. Idle 3.908 to
+       4.050 mA after trim on the extracted core.
    * - R2
      - The replica's CS Vds is not the gain device's, so the trimmed idle drifts 6 to 15 % over
        3.0 to 3.6 V.
      - high
      - The replica's CG drain is held 0.47 V under vdd by a folded cascode, and the replica CG has
        25 fingers (240/10 + 1).
-     - project row vds_gap (idle bench, 27 points); idle_trimmed at 3.0 and 3.6 V; loop and
-       startup benches.
+     - project row vds_gap (idle bench, 27 points): 6.1 to 11.1 mV; idle_trimmed met at 3.0
+       and 3.6 V; loop 71.2 deg at least; start-up 1.42 us at most.
    * - R3
      - ff_hot to ss_cold, +10 dBm available: the thin-oxide CS device and M1 see 2.3 to 3.0 V
        gate to source or drain.
@@ -45,29 +46,31 @@ configurations, whole), and its figures are on the extracted layout of the three
        kept: an AC-coupled anti-parallel clamp at g. M1 now holds 1.8 V; the CS device does not
        at four corners, so its rows stay pending with their best figures.
      - project rows cs_vgs_peak, cs_vgd_peak, m1_vgs_peak, m1_vgd_peak (large bench, every
-       corner, drive to +10 dBm).
+       corner, drive to +10 dBm): CS 2.20 and 2.05 V (missed, pending), M1 1.19 and 1.47 V.
    * - R4
      - 50 mA peak drain current, and at ss_cold the cascode leaves the CS too little headroom.
      - high
      - CG of 1200 um; vcas = 8/13 VDD from the vcas sweep.
-     - compression at ss_cold and cs_drain at ff_hot (large bench); ``make vcas``
-       (doc/sweeps.md).
+     - compression at ss_cold (-1.11 dB) and cs_drain at ff_hot (1.606 V), large bench;
+       ``make vcas`` (doc/sweeps.md).
    * - R5
      - No one load line meets PAE at 3.6 V and compression at 3.0 V unless chosen jointly.
      - high
      - 90 ohm from the swept-load run.
-     - ``make loadline`` (doc/sweeps.md); pae at ff_cold and ff_hot; compression at ss_cold.
+     - ``make loadline`` (doc/sweeps.md); pae 28.5 % at ff_cold and 27.0 % at ff_hot.
    * - R6
      - The output network's 85 % efficiency needs a drain capacitance near 1 pF.
      - medium
      - Drain capacitance budget 1.2 pF; the large bench reports the network's efficiency.
-     - large bench (network_eff_pct); project row drain_cap on the extracted core (see R16).
+     - large bench: network efficiency 87.7 to 90.0 %; project row drain_cap: 0.578 to
+       0.634 pF.
    * - R7
      - A one-finger replica's mismatch takes the whole drift budget.
      - medium
      - Replica CS of 8 unit fingers.
      - untrimmed_mismatch and idle_mismatch (20 seeds at tt); the same seeds at ss_cold and
-       ff_cold (project row idle_mismatch_corners).
+       ff_cold (project row idle_mismatch_corners): trimmed 3.901 to 4.097 mA, untrimmed
+       sigma/mean 2.7 to 3.7 %.
    * - R8
      - Trim and measurement in separate ngspice runs can disagree silently.
      - medium
@@ -95,7 +98,7 @@ configurations, whole), and its figures are on the extracted layout of the three
      - K is shown only at the idle bias, while drive raises the bias.
      - medium
      - sp bench also at code 1111.
-     - project row stability_k_1111.
+     - project row stability_k_1111: K 1.527 at least.
    * - R13
      - CI time closes only on paper.
      - low
@@ -112,27 +115,34 @@ configurations, whole), and its figures are on the extracted layout of the three
      - medium
      - The sp bench forces the adaptive bias's drive current until the gate's DC equals its mean
        at the 12 dBm point, then takes K and abs(delta).
-     - project rows stability_k_driven and stability_delta_driven.
+     - project rows stability_k_driven and stability_delta_driven: K 1.517 at least,
+       abs(delta) 0.9986 at most.
    * - R16
      - ss_hot gain 11.72 dB on the schematic; ground and strap parasitics of a drawn core would
        cost about 1.1 dB, and the drain capacitance behind match_out had no kept run.
      - medium
      - CS array beside the CG's source side, CS sources on their own wide ground strap, gate and
        drain straps sized for 50 mA; match_out retuned to the extracted drain capacitance.
-     - gain and core_gain on the extracted core; project row drain_cap (core bench).
+     - gain and core_gain on the extracted core: 12.01 dB at ss_hot in both; project row
+       drain_cap (drain bench) 0.634 pF at most. The networks were retuned (doc/failures.md,
+       entry 40).
    * - R17
      - ss_cold, +3 dBm available: the function rows drove the part past its stated absolute
        maximum (+2 dBm).
      - high
-     - The gate clamp of R3 raises the absolute maximum to the value in the README.
-     - project row stress_safe (large bench, every corner).
+     - The gate clamp of R3 raises the absolute maximum to +3 dBm at ss_cold on the extracted
+       core (+2 dBm before).
+     - project row stress_safe (large bench, every corner): +3 dBm at ss_cold, the stated
+       maximum, which the function rows' +3 dBm does not exceed.
    * - R18
      - ff_cold, +10 dBm: the cascode's gate oxide sees about 5.1 V, against 5.5 V, with no row.
      - medium
      - Watched by rows.
-     - project rows cg_vgd_peak and cg_vds_peak (large bench, every corner).
+     - project rows cg_vgd_peak and cg_vds_peak (large bench, every corner): 4.63 and
+       5.63 V at most (ff_cold).
    * - R19
      - A table whose 1111 reads 0.5 % under 4 mA is rejected, though that code trims it.
      - medium
      - Out of range means that no code reads within the acceptance window, at either end.
-     - pytest cases end_high_inside, end_high_outside, end_low_inside, end_low_outside.
+     - pytest cases end_high_inside, end_high_outside, end_low_inside, end_low_outside: all
+       four give their known answer.

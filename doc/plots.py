@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (doc/*.png) from the last sign-off run's records.
-
-    make plots        (after `signoff run signoff/aucab.toml`; needs matplotlib)
-
-Reads build/signoff/aucab/spec/large/<corner>/large_steps.csv (written by benches/trimmed.py for the
-large bench) and build/signoff/aucab/spec/idle/tt/trim_table.csv (the simulated tester's table).
-Every figure is from the schematic (xschem netlists with estimated wire loads); the plots say so.
-"""
+"""Draws doc/large_corners.png and doc/trim_table.png from the last `signoff run signoff/aucab.toml`."""
 import csv
 import sys
 from pathlib import Path
@@ -45,7 +38,7 @@ def large():
     for axis in (power, pae, gate):
         axis.grid(alpha=0.3)
     power.legend(fontsize=7)
-    figure.suptitle("Aucab, trimmed, 2.45 GHz CW, five corners: schematic (signoff run, large bench)", fontsize=9)
+    figure.suptitle("Aucab, trimmed, 2.45 GHz CW, five corners: extracted core (signoff run, large bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/large_corners.png", dpi=80)
 
@@ -55,7 +48,7 @@ def trim():
     figure, axis = plt.subplots(figsize=(5, 3.2))
     axis.plot([row["code"] for row in table], [row["drain_ma"] for row in table], marker="o")
     axis.axhspan(3.6, 4.4, color="green", alpha=0.12, label="4 mA within 10 %")
-    axis.set(xlabel="trim code", ylabel="idle drain current (mA)", title="Trim table at 27 C, 3.3 V, tt: schematic (idle bench)")
+    axis.set(xlabel="trim code", ylabel="idle drain current (mA)", title="Trim table at 27 C, 3.3 V, tt: extracted core (idle bench)")
     axis.title.set_fontsize(8)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)

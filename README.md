@@ -8,10 +8,10 @@ it toward class A, so the stage is efficient at back-off and stays linear at 12 
 the stage sets the idle current from a 10 uA reference, and a 4-bit production trim, with the
 tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at every corner.
 
-**Status: first cut on the schematic.** The whole amplifier works as transistors at every corner;
-the layout, the extracted core and the Verilog-A model are not built yet (`signoff/pending`). Every
-figure below comes from the schematic (xschem netlists with estimated wire loads), never from an
-extracted layout or the model.
+**Status: the core is drawn.** pa_stage, adaptive_bias and replica_mirror are laid out by one Magic
+script, clean in DRC and LVS, and every bench simulates their extraction; trim_ladder and
+cascode_divider stay schematics, and the networks are modelled. The Verilog-A model is not built
+yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -22,8 +22,9 @@ extracted layout or the model.
       Cs + shunt Lin        13 res_high_po, 10.9 pF   |        |             |
           |                                           v        |             |
         rfin --Cin-- g --Rgs-- [pa_stage: CS nfet_01v8 240 um under CG g5v0d10v5 1200 um, Rf-Cf]-- d = rfout
-                     ^ \                                       |
-               Rg vg1   Cs (sense)                             |
+                     ^ \  \                                   |
+               Rg vg1   |  Ccl-[anti-parallel clamp]           |
+                        Cs (sense)                             |
                      [adaptive_bias: M1 sense -> p-mirror -> M2 drive] <-- vrep
                                                                |
  IREF 10 uA --> [trim_ladder] --ibias (30 uA x k)--> [replica_mirror: 1/10 CS, 25/240 CG, folded cascode,
@@ -33,49 +34,61 @@ extracted layout or the model.
 
 ## Results
 
-From the run of `signoff run signoff/aucab.toml` in `.ci/run` (2026-12-23), source **schematic**
-for every row; the worst corner is named. The table is `build/signoff/aucab/spec/table.md` of that
-run.
+From `signoff run signoff/aucab.toml` and `signoff run signoff/aucab_core.toml` in `.ci/run`
+(2026-12-23); the tables are `build/signoff/*/spec/table.md` of that run. Source: **extracted**
+means the three drawn leaves as Magic extracts them (capacitance only, fingers merged) with
+trim_ladder and cascode_divider as schematics; the models' tables say "schematic" for such a mix.
+The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Pout from +3 dBm available, typical (function_tt) | 15.81 dBm | at least 12 | tt | schematic | function bench |
-| Pout from +3 dBm available (function) | 13.55 dBm | at least 12 | ss_hot | schematic | function bench |
-| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 64.4 mV (108.9 at tt) | at least 50 | ff_cold | schematic | function bench |
-| Small-signal gain, networks in place | 11.72 dB | at least 10 | ss_hot | schematic | sp bench |
-| Compression at 12 dBm out (negative: expansion) | -0.37 dB | at most 1 | ff_cold | schematic | large bench |
-| PAE at 12 dBm out, all supplies | 26.99 % | at least 20 | ff_hot | schematic | large bench |
-| Peak CS drain voltage, drive to +10 dBm | 1.662 V | at most 1.8 | ff_hot | schematic | large bench |
-| Idle drain current after trim, 9 supply and temperature points | 3.909 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | schematic | idle bench |
-| Idle drain current after trim, 20 mismatch samples | 3.887 mA | 3.6 to 4.4 | tt, -40 C, 3.6 V, sample 12 | schematic | idle bench |
-| Untrimmed idle current, code 1000 (reported) | 3.866 to 3.932 mA | none | five corners | schematic | idle bench |
-| Untrimmed spread from mismatch, sigma/mean (reported) | 2.9 % | none | tt, -40 C, 3.0 V | schematic | idle bench |
-| Rollett K, 0.5 to 10 GHz | 1.505 | above 1 | ff_cold | schematic | sp bench |
-| abs(delta), 0.5 to 10 GHz | 0.9985 | below 1 | ff_hot | schematic | sp bench |
-| Replica follower loop phase margin | 72.5 deg | at least 45 | ff_cold | schematic | loop bench |
-| Start-up settling from a 1 us supply ramp | 1.38 us | at most 20 | ss_cold | schematic | startup bench |
-| Quiescent power, typical | 14.78 mW | at most 28 | tt | schematic | idle bench |
+| Pout from +3 dBm available, typical (function_tt) | 15.71 dBm | at least 12 | tt | extracted | function bench |
+| Pout from +3 dBm available (function) | 13.40 dBm | at least 12 | ss_hot | extracted | function bench |
+| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 55.6 mV (97.5 at tt) | at least 50 | ff_cold | extracted | function bench |
+| Small-signal gain, networks in place | 12.01 dB | at least 10 | ss_hot | extracted | sp bench |
+| Small-signal gain of the drawn core, code 1000 (core_gain) | 12.01 dB | at least 10 | ss_hot | extracted | core bench |
+| Compression at 12 dBm out (negative: expansion) | -0.36 dB | at most 1 | ff_cold | extracted | large bench |
+| PAE at 12 dBm out, all supplies | 26.99 % | at least 20 | ff_hot | extracted | large bench |
+| Peak CS drain voltage, drive to +10 dBm | 1.606 V | at most 1.8 | ff_hot | extracted | large bench |
+| Idle drain current after trim, 9 supply and temperature points | 3.908 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples | 3.905 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 13 | extracted | idle bench |
+| Untrimmed idle current, code 1000 (reported) | 3.863 to 3.932 mA | none | five corners | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean (reported) | 3.4 % | none | tt, -40 C, 3.0 V | extracted | idle bench |
+| Rollett K, 0.5 to 10 GHz | 1.585 | above 1 | ff_cold | extracted | sp bench |
+| abs(delta), 0.5 to 10 GHz | 0.9986 | below 1 | ff_hot | extracted | sp bench |
+| Replica follower loop phase margin | 71.2 deg | at least 45 | ff_cold | extracted | loop bench |
+| Start-up settling from a 1 us supply ramp | 1.42 us | at most 20 | ss_cold | extracted | startup bench |
+| Quiescent power, typical | 14.78 mW | at most 28 | tt | extracted | idle bench |
 | Model agreement at the 12 dBm point | not built | at most 0.5 dB | | model | pending |
 | PAE at 6 dBm out (stretch) | not built | at least 10 % | tt | model | pending |
 | OP1dB (stretch) | not built | at least 15 dBm | tt | model | pending |
+
+The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS match and an
+extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`).
 
 The project's own rows, from the design review (doc/design_review.rst):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| R2: replica-to-gain CS Vds gap | 11.0 mV | at most 20 | ff_cold, 85 C, 3.6 V | schematic | idle bench |
-| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.95 V, **missed** | at most 1.8 | ss_cold | schematic | large bench |
-| R3: peak abs(Vgd) of the CS device | 2.79 V, **missed** | at most 1.8 | ss_cold | schematic | large bench |
-| R3: peak abs(Vgs) of M1 | 2.34 V, **missed** | at most 1.8 | ss_cold | schematic | large bench |
-| R3: peak abs(Vgd) of M1 | 2.49 V, **missed** | at most 1.8 | ss_cold | schematic | large bench |
-| R12: Rollett K at code 1111 | 1.450 | above 1 | ff_cold | schematic | sp bench |
-| K at the bias that drive raises | 1.428 | above 1 | ff_cold | schematic | sp bench |
-| abs(delta) at the bias that drive raises | 0.9985 | below 1 | ff_hot | schematic | sp bench |
+| R2: replica-to-gain CS Vds gap | 11.1 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
+| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.20 V, **missed** | at most 1.8 | ss_cold | extracted | large bench |
+| R3: peak abs(Vgd) of the CS device | 2.05 V, **missed** | at most 1.8 | ss_cold | extracted | large bench |
+| R3: peak abs(Vgs) of M1 | 1.19 V | at most 1.8 | ss_hot | extracted | large bench |
+| R3: peak abs(Vgd) of M1 | 1.47 V | at most 1.8 | ss_cold | extracted | large bench |
+| R6, R16: drain capacitance at 2.45 GHz | 0.634 pF | at most 1.2 | ss_hot | extracted | drain bench |
+| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.901 mA | 3.6 to 4.4 | ff_cold, 85 C, 3.0 V, sample 4 | extracted | idle bench |
+| R12: Rollett K at code 1111 | 1.527 | above 1 | ff_cold | extracted | sp bench |
+| R15: K at the bias that drive raises | 1.517 | above 1 | ff_cold | extracted | sp bench |
+| R15: abs(delta) at the bias that drive raises | 0.9986 | below 1 | ff_hot | extracted | sp bench |
+| R17: highest drive within every rating | +3 dBm | at least +3 | ss_cold | extracted | large bench |
+| R18: peak abs(Vgd) of the cascode | 4.63 V | at most 5.5 | ff_cold | extracted | large bench |
+| R18: peak abs(Vds) of the cascode | 5.63 V | at most 10.5 | ff_cold | extracted | large bench |
+| The trim accepts the part | every corner | no rejection | | extracted | idle bench |
 
-Other figures of the same run, for the datasheet (schematic, large bench unless said): output at
-the 12 dBm point needs -3.05 (ff_cold) to -0.45 dBm (ss_hot) available; saturated output at
-+10 dBm 14.9 (ss_hot) to 18.3 dBm (ff_cold); expansion up to 1.33 dB (ss_hot); output network
-efficiency 88.5 to 90.7 %; small-signal gain 11.7 to 14.7 dB.
+Other figures of the same run, for the datasheet (extracted, large bench): output at the 12 dBm
+point needs -3.53 (ff_cold) to -0.77 dBm (ss_hot) available; saturated output at +10 dBm 14.4
+(ss_hot) to 18.0 dBm (ff_cold); expansion up to 1.38 dB (ff_hot); output network efficiency 87.7 to
+90.0 %; small-signal gain 12.0 to 15.2 dB; drain capacitance 0.578 to 0.634 pF (drain bench).
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners](doc/large_corners.png)
 
@@ -85,11 +98,33 @@ The plots are drawn by `doc/plots.py` (`make plots`) from that run's records.
 
 ### Absolute maximum input
 
-+2 dBm available at 2.45 GHz. Above it the thin-oxide CS device (and the sense device M1) see more
-than 1.8 V between gate and source or drain at ss_cold; at +10 dBm up to 2.95 V (large bench, the
-highest drive step that keeps every stress within 1.8 V: +2 dBm at ss_cold, +3 at tt and ss_hot,
-+4 at ff_hot, +5 at ff_cold). The function row's +3 dBm drive exceeds it at ss_cold. A limiter at
-the gate is the open fix (R3 in doc/design_review.rst; signoff/pending).
++3 dBm available at 2.45 GHz, set by the slow, cold corner. Up to that drive every device stays
+within its rating at every corner (large bench: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at
+ff_cold, +8 at ff_hot); above it the thin-oxide CS device sees more than 1.8 V from gate to source,
+up to 2.20 V at +10 dBm. The function rows drive +3 dBm, which is at this maximum, not above it.
+The gate clamp of R3 holds the sense device M1 to 1.47 V at +10 dBm; the CS rows stay open
+(signoff/pending, doc/failures.md entries 21 to 23).
+
+## Layout
+
+![The drawn core: pa_stage, adaptive_bias, replica_mirror](doc/layout.png)
+
+One Magic script (`layout/aucab_core.tcl`, `make layout`) draws the three leaves from the kit's
+device generators (doc/layout.md). pa_stage is 10245 um2, adaptive_bias 4470 um2 and replica_mirror
+8493 um2, with 1009, 267 and 797 fF of extracted wiring capacitance. The picture is drawn from the
+built GDS by `doc/layout_plot.py`.
+
+### Integration
+
+- The benches tie vss to an ideal ground: the gain above was shown with zero ground impedance at
+  the vss pin. The review of the first cut found that 0.5 ohm and 50 pH in the CS source return cost
+  0.3 dB at ss_hot, so the CS ground strap must reach the package ground directly.
+- match_in is a 0.53 pF series MIM and a 4.75 nH shunt inductor; match_out is a 3.5 nH choke from the
+  drain feed and a 1.295 pF series MIM to the load (90 ohm load line). Both inductors are modelled
+  with Q = 15; both networks were tuned to the extracted core.
+- The extraction carries capacitance only: the resistance of the CS and CG gate and drain straps is
+  not in it, so those straps are wide and short.
+- replica_mirror must sit beside pa_stage's CS row, its Mcs row parallel to it (doc/layout.md).
 
 ## Signals
 
@@ -106,24 +141,26 @@ the gate is the open fix (R3 in doc/design_review.rst; signoff/pending).
 
 | view | where |
 |---|---|
-| leaf schematics (xschem) and symbols | `cells/*.sch`, `cells/*.sym`, generated from the device tables in `cells/gen/*.py` (`make schematics`) |
+| leaf schematics (xschem, drawn by hand) and symbols | `cells/*.sch`, `cells/*.sym` |
+| layout of the drawn core | `layout/aucab_core.tcl` (one Magic script) |
 | SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro) |
 | networks (modelled) | `netlists/match_in.spice`, `netlists/match_out.spice` |
-| benches | `benches/*.sp` (plain decks), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester) |
+| benches | `benches/*.sp` (plain decks), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
-| sign-off | `signoff/aucab.toml`, `signoff/aucab.limits.toml` (copy of the lock), `signoff/pending` |
-| docs | `doc/design_review.rst` (review table), `doc/failures.md`, `doc/sweeps.md`, `doc/design.md` |
+| sign-off | `signoff/aucab.toml` (the whole amplifier), `signoff/aucab_core.toml` (the drawn core), copies of the lock, `signoff/pending` |
+| planted faults | `tests/faults/*.patch` |
+| docs | `doc/design.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/sweeps.md`, `doc/crossings.md` |
 
 ## Set up and test
 
 Sign-off uses `signoff`, a command that this project needs and does not ship: it must be on the
-machine, with ngspice (and libngspice), xschem and the SKY130 kit under `PDK_ROOT`. Only a run
-whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`, and SIGNOFF FAIL that something else failed.
+machine, with ngspice (and libngspice), xschem, Magic, netgen, KLayout and the SKY130 kit under
+`PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something else failed.
 
 On a fresh machine of that kind, one command does the set-up and passes the tests (it is what CI
-runs; 149 s in the last run on this machine's 8 cores, most of it the signoff run):
+runs, and prints its own time):
 
     bash .ci/run
 
@@ -132,6 +169,7 @@ prints Pout, PAE and compression):
 
     make setup sim
 
-`make check` is the test command itself: netlists from the schematics, `pytest`, then
-`signoff run signoff/aucab.toml`, whole. `make loadline` and `make vcas` run the sweeps recorded in
-doc/sweeps.md.
+`make check` is the test command itself: netlists from the schematics, the core's layout and
+extraction, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and `signoff/aucab.toml`,
+whole. `make loadline` and `make vcas` run the sweeps recorded in doc/sweeps.md, and
+`make crossings` the crossings recorded in doc/crossings.md.

@@ -92,6 +92,10 @@ Millimeter-Wave Power Amplifiers in 22-nm CMOS FD-SOI with Fixed and Adaptive Bi
   from the vrep pin so that capacitance on vrep cannot eat the phase margin (72.5 to 73.5 deg,
   loop bench).
 - ibias enters through a cascoded p-diode and is mirrored 14:1 into the replica node (420 uA).
+- **Missed target:** the untrimmed spread from mismatch is 2.8 to 3.6 % sigma/mean at tt and 2.7
+  to 3.7 % at ss_cold and ff_cold (idle bench, 20 seeds, extracted core), against the budget's 3 %
+  (2.3 to 2.9 % on the first cut's schematic). It is a budget line, not a row: the trim takes it
+  out, and every trimmed sample stays within 3.901 to 4.097 mA.
 
 ## trim_ladder
 
