@@ -55,7 +55,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # The main job: the whole amplifier at typical, trimmed; prints Pout, PAE and compression.
-sim: netlists
+sim: netlists layout extracted
 	$(SIGNOFF) sim signoff/aucab.toml function --corner tt
 	$(SIGNOFF) sim signoff/aucab.toml large --corner tt
 
