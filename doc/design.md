@@ -12,7 +12,7 @@ drawn core (pa_stage, adaptive_bias and replica_mirror; doc/layout.md).
 - CG nfet_g5v0d10v5 W 1200 nf 240 L 0.5. **Departure:** the plan's budget pointed at a CG near
   400 um; R4's headroom (0.3 V on the CS drain at the 50 mA peak at ss_cold) needed 1200 um at
   vcas = 0.615 VDD (a DC sweep showed 1000 um reaching only 45 mA). Drawn, its drain capacitance is
-  0.57 pF at tt (drain bench, extracted), inside R6's 1.2 pF.
+  0.60 pF at tt and 0.58 to 0.63 pF over the corners (drain bench, extracted), inside R6's 1.2 pF.
 - Cin 3.6 pF (MIM 30 x 30, MF 2). **Departure:** the plan said about 10 pF. 3.6 pF blocks DC just as
   well (R1), its -j18 ohm is folded into match_in, and a smaller Cin shortens the gate bias's time
   constant through Rg (see adaptive_bias, settling).
@@ -37,7 +37,8 @@ and a 1.295 pF series MIM to the 50 ohm load. 90 ohm came from the swept-load ru
 `make loadline`, doc/sweeps.md): every load line from 60 to 120 ohm kept compression at ss_cold
 inside 1 dB, PAE at the fast corners and gain at ss_hot rose with R_L, and the ss_cold headroom fell
 beyond 90 ohm. Both networks were retuned to the extracted core (R16): the choke from 3.78 to 3.5 nH
-for the drain's 0.57 pF (was 0.46 pF on the schematic), and match_in from 0.46 pF and 6.66 nH to
+for the drain's 0.57 pF in a first extraction with the clamp (0.46 pF on the schematic; 0.60 pF
+with the clamp as finally drawn, for which 3.35 nH would resonate), and match_in from 0.46 pF and 6.66 nH to
 0.53 pF and 4.75 nH, which won back 1.2 dB at tt and 1.4 dB at ss_hot (core bench, swept at tt
 and ss_hot with the clamp and Rgs of 50 ohm in place). The choke barely moves the gain, since the
 output is set for the load line, not matched.
