@@ -117,8 +117,9 @@ built GDS by `doc/layout_plot.py`.
 ### Integration
 
 - The benches tie vss to an ideal ground: the gain above was shown with zero ground impedance at
-  the vss pin. The review of the first cut found that 0.5 ohm and 50 pH in the CS source return cost
-  0.3 dB at ss_hot, so the CS ground strap must reach the package ground directly.
+  the vss pin. In the review of the first cut (R16, a copy of the sp deck on the schematic), 0.5 ohm
+  and 50 pH in the CS source return cost 0.3 dB at ss_hot, so the CS ground strap must reach the
+  package ground directly. That run was not repeated on the extracted core.
 - match_in is a 0.53 pF series MIM and a 4.75 nH shunt inductor; match_out is a 3.5 nH choke from the
   drain feed and a 1.295 pF series MIM to the load (90 ohm load line). Both inductors are modelled
   with Q = 15; both networks were tuned to the extracted core.

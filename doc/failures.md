@@ -178,7 +178,7 @@ not above it (row stress_safe).
    -1.1), and li over every CG gate, tied to its pads, between the drain and source li (29 fF,
    least K 1.84). The screen moves the coupling to vcas, which adds to the drain's capacitance
    (0.70 pF drawn, 0.49 pF in the schematic). Run: `benches/blocks/pa_sp.sp` on each extraction.
-28. **Gain 0.7 to 1.3 dB under the schematic (not fixed).** 12.20 against 13.31 dB at tt, 10.59
+28. **Gain 0.7 to 1.3 dB under the schematic (not fixed in the layout; entry 40 wins it back in the networks).** 12.20 against 13.31 dB at tt, 10.59
    against 11.93 dB at ss_hot, 13.84 against 14.55 dB at ff_cold. Cause: 37 fF from the CS gate to
    vss and 14 fF to x, most of it from the li and met1 source and drain stripes beside each poly
    finger of the kit's unit device, which the transistor model does not carry. With the gate
@@ -262,3 +262,14 @@ not above it (row stress_safe).
     (met5.1) errors. Cause: the bridge was drawn as a vertical and a horizontal piece, and the
     vertical one was 0.02 um under the 1.6 um minimum. Fix: one met5 rectangle 3.2 um high over both
     pads. Run: `signoff run signoff/aucab_core.toml --only drc`.
+
+## Integration of the extracted core, continued
+
+43. **The whole amplifier's benches timed out on the extraction.** The sp bench at ss_hot had not
+    finished after 10 minutes (signoff's time-out), against about 2 minutes on the schematic.
+    Cause: Magic writes every finger as its own device, so pa_stage alone became 324 transistors
+    and the core about 200 instances in place of about 60; a 60 ns piece of the drive deck took
+    13.3 s against 3.8 s. Fix: `make extracted` merges fingers that share nets, length and finger
+    width (`benches/merged.py`), keeping every capacitance; the piece then took 4.9 s and the whole
+    run of both configurations 4.8 minutes on 8 cores. Runs: signoff sim sp at ss_hot, and the
+    drive deck alone in three netlist versions.
