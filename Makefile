@@ -13,8 +13,8 @@ DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout extracted setup sim test check loadline vcas crossings plots clean
-all: netlists layout extracted
+.PHONY: all netlists layout extracted model setup sim test check loadline vcas crossings plots model-sweeps clean
+all: netlists layout extracted model
 
 netlists: $(NETLISTS) $(SUBCKTS)
 
@@ -46,6 +46,14 @@ build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice benches/m
 	$(SIGNOFF) extract benches/extraction.toml $*
 	$(PYTHON) benches/merged.py build/extracted/$*.spice $@
 
+# The behavioural model, compiled by OpenVAF; signoff loads it in every simulation ([spice] osdi).
+OSDI := build/model/aucab_pa.osdi
+model: $(OSDI)
+
+$(OSDI): model/aucab_pa.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 clean:
 	rm -rf build
 
@@ -63,7 +71,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # The README's test command: everything CI gates on. Both runs go to the end, then the first failure counts.
-check: netlists layout extracted test
+check: netlists layout extracted model test
 	status=0; \
 	$(SIGNOFF) run signoff/aucab_core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/aucab.toml || status=$$?; \

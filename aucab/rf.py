@@ -189,3 +189,27 @@ def peak_abs(values):
         raise ValueError("a peak needs finite values")
     return float(max(values.max(), -values.min()))
 
+
+
+def op1db_dbm(pin_dbm, pout_dbm, max_step_db=MAX_STEP_DB):
+    """Output power where the transducer gain has fallen 1 dB below its small-signal value (the gain
+    at the lowest drive step), past any expansion: the first such crossing, interpolated in dB."""
+    pin_dbm = [float(value) for value in pin_dbm]
+    pout_dbm = [float(value) for value in pout_dbm]
+    if len(pin_dbm) != len(pout_dbm) or len(pin_dbm) < 2:
+        raise ValueError("OP1dB needs at least two drive steps, each with its output")
+    if not all(map(math.isfinite, pin_dbm + pout_dbm)):
+        raise ValueError("a drive step has no finite power")
+    if any(later <= earlier for earlier, later in zip(pin_dbm, pin_dbm[1:])):
+        raise ValueError("the drive steps do not rise")
+    gains = [gain_db(pout, pin) for pin, pout in zip(pin_dbm, pout_dbm)]
+    target = gains[0] - 1.0
+    for step in range(len(gains) - 1):
+        high, low = gains[step], gains[step + 1]
+        if high > target >= low:
+            if pin_dbm[step + 1] - pin_dbm[step] > max_step_db + 1e-9:
+                raise ValueError(f"the drive steps around the 1 dB compression point are "
+                                 f"{pin_dbm[step + 1] - pin_dbm[step]:g} dB apart, more than {max_step_db} dB")
+            share = (high - target) / (high - low)
+            return pin_dbm[step] + share * (pin_dbm[step + 1] - pin_dbm[step]) + target
+    raise ValueError(f"the gain never falls 1 dB below its small-signal {gains[0]:.3f} dB")

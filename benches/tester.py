@@ -147,8 +147,9 @@ class SimulatedTester:
         check_readback(phase, self.temp_c, temp, self.vdd_v, vdd)
         self.readback[phase] = (temp, vdd)
 
-    def sweep(self):
-        """One stepped transient: codes 0000..1111 in turn; each reading from its window (R9 sentinel)."""
+    def sweep(self, phase="trim"):
+        """One stepped transient: codes 0000..1111 in turn; each reading from its window (R9 sentinel),
+        and vdd's own current in the same windows (vdd_ma)."""
         self.spice.command("alterparam sweep=1")
         self.spice.command("reset")
         self.spice.command(f"option temp={self.temp_c}")
@@ -156,13 +157,16 @@ class SimulatedTester:
         self.spice.run(f"tran 5n {stop:.6g} 0 20n")
         time = self.spice.vector("time")
         feed = -self.spice.vector("i(vfeed)")
-        self._readback("trim", time, T_SETTLE, stop)
+        vdd = -self.spice.vector("i(vdd)")
+        self._readback(phase, time, T_SETTLE, stop)
+        self.vdd_ma = {}
         for code in range(16):
             self.readings[code] = Reading(code, SENTINEL_MA)
             start, end = T_SETTLE + (code + 0.5) * T_CODE, T_SETTLE + (code + 1) * T_CODE
             mean = self._window_mean(time, feed, start, end)
             if math.isfinite(mean):
                 self.readings[code] = Reading(self._echo(time, end), 1e3 * mean)
+            self.vdd_ma[code] = 1e3 * self._window_mean(time, vdd, start, end)
         self.spice.command("alterparam sweep=0")
 
     def measure(self, code):

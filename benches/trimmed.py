@@ -120,7 +120,8 @@ def staircase(wave, params, steps_dbm):
         yield pin_dbm, start, stop
 
 
-def post_large(folder, params, _log, _ctx):
+def large_steps(folder, params):
+    """The large deck's staircase, step by step (also the model bench's transistor data)."""
     wave = rawfile.read(folder / "large.raw")
     time = wave["time"]
     supplies = _supplies(wave)
@@ -144,6 +145,11 @@ def post_large(folder, params, _log, _ctx):
                      "network_eff_pct": 100.0 * pout_w / into_network_w if into_network_w > 0 else math.nan,
                      "g_mean_v": rf.mean_over(time, wave["v(xdut.xcore.g)"], start, stop)} | stress)
     (folder / "large_steps.csv").write_text("\n".join([",".join(rows[0])] + [",".join(f"{v:.6g}" for v in row.values()) for row in rows]) + "\n")
+    return rows, cs_drain, stresses
+
+
+def post_large(folder, params, _log, _ctx):
+    rows, cs_drain, stresses = large_steps(folder, params)
     pins = [row["pin_dbm"] for row in rows]
     gains = [row["gain_db"] for row in rows]
     small_signal_gain = rows[0]["gain_db"]

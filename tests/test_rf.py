@@ -80,6 +80,20 @@ def test_point_at_refuses_coarse_steps_and_a_missed_target():
         rf.point_at([1, 0, 2], [10, 11, 12])
 
 
+def test_op1db_after_expansion():
+    pin = [-20, -4, -3, -2, -1, 0, 1, 2]
+    gain = [10.0, 10.5, 10.8, 10.4, 9.6, 8.6, 8.0, 7.0]
+    # 9.0 dB is crossed between -1 dBm (9.6) and 0 dBm (8.6): at -0.4 dBm in, 8.6 dBm out
+    assert rf.op1db_dbm(pin, [p + g for p, g in zip(pin, gain)]) == pytest.approx(-0.4 + 9.0)
+
+
+def test_op1db_refuses_coarse_steps_and_no_compression():
+    with pytest.raises(ValueError, match="apart"):
+        rf.op1db_dbm([-20, -10, 0], [-10, 0, 8])
+    with pytest.raises(ValueError, match="never falls"):
+        rf.op1db_dbm([-20, -10, -9], [-10, 0, 0.5])
+
+
 def test_compression_and_its_sign():
     assert rf.compression_db(10.0, 9.4) == pytest.approx(0.6)
     # R11: the adaptive bias raises the gain at 12 dBm above the small-signal gain: negative is expansion.
