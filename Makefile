@@ -84,6 +84,12 @@ loadline:
 vcas:
 	$(PYTHON) benches/sweeps/vcas.py
 
+# The model at five corners and sixteen codes, against the extracted core at tt (doc/model_sweeps.md,
+# doc/model_vs_core.png; about 10 minutes on 8 cores, not run by CI).
+model-sweeps: netlists layout extracted model
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) benches/sweeps/model_sweeps.py
+
 # The datasheet's plots (doc/*.png) from the last sign-off run and the built GDS.
 plots: layout
 	$(PYTHON) -m pip install -q matplotlib klayout

@@ -16,6 +16,8 @@ let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_
 let k_min = vecmin(k)
 let delta_max = vecmax(mag(delta))
 print k_min delta_max
+set filetype=binary
+write sp.raw s_1_1 s_1_2 s_2_1 s_2_2
 * R12: the same at code 1111, a proxy for the bias that drive raises
 alterparam code=15
 reset

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Draws doc/large_corners.png and doc/trim_table.png from the last `signoff run signoff/aucab.toml`."""
+"""Draws doc/large_corners.png, doc/trim_table.png and doc/sparams.png from the last `signoff run signoff/aucab.toml`."""
 import csv
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import rawfile  # noqa: E402
 RUN = ROOT / "build/signoff/aucab/spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -56,6 +59,38 @@ def trim():
     figure.savefig(ROOT / "doc/trim_table.png", dpi=80)
 
 
+def sparams():
+    """Gain, return losses, K and |delta| against frequency at every corner (sp bench, trimmed code)."""
+    figure, (gain, stability) = plt.subplots(1, 2, figsize=(10, 3.4))
+    for index, corner in enumerate(CORNERS):
+        path = RUN / "sp" / corner / "sp.raw"
+        if not path.exists():
+            sys.exit(f"plots: {path} is missing; run signoff run signoff/aucab.toml first")
+        wave = rawfile.read(path)
+        ghz = wave["frequency"].real / 1e9
+        s11, s12, s21, s22 = (wave[f"s_{a}_{b}"] for a, b in ("11", "12", "21", "22"))
+        delta = s11 * s22 - s12 * s21
+        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+        colour = f"C{index}"
+        gain.plot(ghz, 20 * np.log10(abs(s21)), color=colour, label=f"S21 {corner}")
+        if corner == "tt":
+            gain.plot(ghz, 20 * np.log10(abs(s11)), color=colour, ls="--", label="S11 tt")
+            gain.plot(ghz, 20 * np.log10(abs(s22)), color=colour, ls=":", label="S22 tt")
+        stability.plot(ghz, k, color=colour, label=f"K {corner}")
+        stability.plot(ghz, abs(delta), color=colour, ls="--", lw=0.8)
+    gain.axvline(2.45, color="grey", lw=0.8)
+    stability.axhline(1, color="grey", lw=0.8, ls="--")
+    gain.set(xlabel="frequency (GHz)", ylabel="dB", title="S-parameters, networks in place", ylim=(-30, 20))
+    stability.set(xlabel="frequency (GHz)", title="Rollett K (solid) and |delta| (dashed)", ylim=(0, 6))
+    for axis in (gain, stability):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    figure.suptitle("Aucab, trimmed, RF off, five corners: extracted core (signoff run, sp bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/sparams.png", dpi=80)
+
+
 if __name__ == "__main__":
     large()
     trim()
+    sparams()

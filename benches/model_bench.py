@@ -26,6 +26,8 @@ from ngshared import SpiceError  # noqa: E402
 
 MODEL_NAME = "aucab_model"
 SWEEP_DBM = tuple(-20 + 0.5 * step for step in range(61))
+# the function rows' drive, available dBm
+FUNCTION_DBM = 3.0
 
 
 def far_code(code):
@@ -125,41 +127,44 @@ def main():
     # transistor staircases
     steps = {which: transistor_steps(header, netlist, folder / f"transistors_{which}", at, vdd_v)
              for which, at in (("trimmed", code), ("far", far))}
-    pin12 = {which: rf.point_at(column(rows, "pin_dbm"), column(rows, "pout_dbm")) for which, rows in steps.items()}
+    pin12 = {which: point_or_none(column(rows, "pin_dbm"), column(rows, "pout_dbm"), f"transistors at code {at:04b}")
+             for (which, rows), at in zip(steps.items(), (code, far))}
 
     # fit
     reference, worst_db, worst_pct = fitted(steps["trimmed"], vdd_v, idle0 + idlelsb * code)
     far_fit, far_worst_db, _ = fitted(steps["far"], vdd_v, idle0 + idlelsb * far)
     model = fit.scaled(reference, far_fit, code, far, idle0, idlelsb)
     card = folder / "aucab_model.spice"
-    card.write_text(f"* Aucab model card, {os.environ.get('SIGNOFF_CORNER', 'this corner')}: written by benches/model.py\n"
+    card.write_text(f"* Aucab model card, {os.environ.get('SIGNOFF_CORNER', 'this corner')}: written by benches/model_bench.py\n"
                     + model.card(MODEL_NAME) + "\n")
     (folder / "model_params.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "vdd": vdd_v, "temp": temp_c, "trimmed_code": code, "far_code": far,
          "idle_table_ma": [1e3 * value for value in table_a], **model.parameters()}, indent=1) + "\n")
 
-    # the compiled model at both codes
-    model_rows, check = model_steps(folder / "model_trimmed", card, code, pin12["trimmed"], vdd_v)
-    far_rows, far_check = model_steps(folder / "model_far", card, far, pin12["far"], vdd_v)
-    pins, pouts = column(model_rows, "pin_dbm"), column(model_rows, "pout_dbm")
-    model_pin12 = rf.point_at(pins, pouts)
-    at6 = rf.point_at(pins, pouts, target_dbm=6.0)
-    transistor_pae = rf.value_at(column(steps["trimmed"], "pin_dbm"), column(steps["trimmed"], "pae_pct"), pin12["trimmed"])
-    model_pae_at_point = rf.value_at(pins, column(model_rows, "pae_pct"), pin12["trimmed"])
-
-    figures = {
-        "pout_error_db": abs(check - rf.POUT_TARGET_DBM),
-        "pout_error_signed_db": check - rf.POUT_TARGET_DBM,
-        "pae6_pct": rf.value_at(pins, column(model_rows, "pae_pct"), at6),
-        "op1db_dbm": rf.op1db_dbm(pins, pouts),
-        "gain_db": model_rows[0]["gain_db"],
-        "pae_pct": rf.value_at(pins, column(model_rows, "pae_pct"), model_pin12),
-        "pin_12dbm_dbm": model_pin12,
-        "transistor_pin_12dbm_dbm": pin12["trimmed"],
-        "transistor_pae_pct": transistor_pae,
-        "pae_error_pct": model_pae_at_point - transistor_pae,
-        "pout_error_far_db": far_check - rf.POUT_TARGET_DBM,
-        "gain_far_db": far_rows[0]["gain_db"],
+    # the compiled model at both codes, with a check step at each code's transistor 12 dBm point
+    model_rows, check = model_steps(folder / "model_trimmed", card, code, pin12["trimmed"] or 0.0, vdd_v)
+    far_rows, far_check = model_steps(folder / "model_far", card, far, pin12["far"] or 0.0, vdd_v)
+    pins, pouts, paes = column(model_rows, "pin_dbm"), column(model_rows, "pout_dbm"), column(model_rows, "pae_pct")
+    figures = {"gain_db": model_rows[0]["gain_db"], "pout_3dbm_dbm": rf.value_at(pins, pouts, FUNCTION_DBM),
+               "pout_max_dbm": max(pouts), "gain_far_db": far_rows[0]["gain_db"]}
+    if pin12["trimmed"] is not None:
+        transistor_pae = rf.value_at(column(steps["trimmed"], "pin_dbm"), column(steps["trimmed"], "pae_pct"), pin12["trimmed"])
+        figures |= {"pout_error_db": abs(check - rf.POUT_TARGET_DBM), "pout_error_signed_db": check - rf.POUT_TARGET_DBM,
+                    "transistor_pin_12dbm_dbm": pin12["trimmed"], "transistor_pae_pct": transistor_pae,
+                    "pae_error_pct": rf.value_at(pins, paes, pin12["trimmed"]) - transistor_pae}
+    if pin12["far"] is not None:
+        figures["pout_error_far_db"] = far_check - rf.POUT_TARGET_DBM
+    model_pin12 = point_or_none(pins, pouts, "the model")
+    if model_pin12 is not None:
+        figures |= {"pae_pct": rf.value_at(pins, paes, model_pin12), "pin_12dbm_dbm": model_pin12}
+    at6 = point_or_none(pins, pouts, "the model", target_dbm=6.0)
+    if at6 is not None:
+        figures["pae6_pct"] = rf.value_at(pins, paes, at6)
+    try:
+        figures["op1db_dbm"] = rf.op1db_dbm(pins, pouts)
+    except ValueError as error:
+        print(f"note: the model has no OP1dB: {error}")
+    figures |= {
         "code": code, "far_code": far,
         "fit_worst_db": worst_db[1], "fit_worst_pin_dbm": worst_db[0],
         "fit_far_worst_db": far_worst_db[1],
@@ -169,6 +174,15 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def point_or_none(pins, pouts, what, target_dbm=rf.POUT_TARGET_DBM):
+    """An output that never reaches the target is a measured outcome, not a failed run: its figures
+    are left out, with a note, and the rows that need them go unmeasured."""
+    if max(pouts) < target_dbm:
+        print(f"note: {what}: the output never reaches {target_dbm} dBm (largest {max(pouts):.3f} dBm)")
+        return None
+    return rf.point_at(pins, pouts, target_dbm=target_dbm)
 
 
 if __name__ == "__main__":
