@@ -247,5 +247,11 @@ def scaled(reference, far, code_ref, code_far, idle0, idlelsb):
                  expansion_exp=expansion_exp,
                  vsat_exp=exponent(t_ref.vsat, t_far.vsat, idle_ref, idle_far),
                  classb_exp=exponent(s_ref.classb, s_far.classb, idle_ref, idle_far),
-                 smooth_exp=exponent(t_ref.smooth - 0.5, t_far.smooth - 0.5, idle_ref, idle_far),
-                 knee_exp=exponent(s_ref.knee - 1, s_far.knee - 1, idle_ref, idle_far))
+                 smooth_exp=exponent(above(t_ref.smooth, 0.5), above(t_far.smooth, 0.5), idle_ref, idle_far),
+                 knee_exp=exponent(above(s_ref.knee, 1), above(s_far.knee, 1), idle_ref, idle_far))
+
+
+def above(value, bound):
+    """How far a fitted value lies above its bound, floored so that a fit that ends on the bound
+    still gives a finite exponent."""
+    return max(value - bound, 1e-6)

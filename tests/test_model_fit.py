@@ -93,6 +93,15 @@ def test_scaled_model_reproduces_both_codes():
     assert card.startswith(".model aucab_model aucab_pa ") and "cref=8 " in card and "gain=4.6 " in card
 
 
+def test_scaled_model_with_a_fit_on_its_bound():
+    idle0, idlelsb = 3.0e-3, 0.18e-3
+    near = (fit.Transfer(5.3, 59.0, 0.33, 0.5), fit.Supply(idle0 + 8 * idlelsb, 0.027, 168.0))
+    far = (fit.Transfer(4.4, 55.0, 0.32, 0.5), fit.Supply(idle0, 0.025, 13.4))
+    transfer, _ = fit.scaled(near, far, 8, 0, idle0, idlelsb).at_code(0)
+    assert transfer.smooth == pytest.approx(0.5)
+    assert transfer.gain == pytest.approx(4.4)
+
+
 def test_worst_picks_the_largest_magnitude_in_both_orders():
     assert fit.worst([0.1, -0.3, 0.2], ["a", "b", "c"]) == ("b", -0.3)
     assert fit.worst([0.2, 0.3, -0.1], ["a", "b", "c"]) == ("b", 0.3)

@@ -193,9 +193,9 @@ def plot(sweeps, cores, trimmed_code):
         axis.set_xlabel("available input power (dBm)")
         axis.grid(alpha=0.3)
     power.legend(fontsize=6)
-    figure.suptitle("tt: model (lines) against the extracted core (dots), four codes", fontsize=9)
+    figure.suptitle(f"tt: model (lines) against the extracted core (dots), {len(cores)} codes (make model-sweeps)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/model_vs_core.png", dpi=110)
+    figure.savefig(ROOT / "doc/model_vs_core.png", dpi=80)
 
 
 if __name__ == "__main__":

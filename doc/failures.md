@@ -273,3 +273,29 @@ not above it (row stress_safe).
     width (`benches/merged.py`), keeping every capacitance; the piece then took 4.9 s and the whole
     run of both configurations 4.8 minutes on 8 cores. Runs: signoff sim sp at ss_hot, and the
     drive deck alone in three netlist versions.
+
+## Behavioural model
+
+44. **A plain Rapp transfer missed the 12 dBm point by up to 0.66 dB.** Gain, saturation and
+    smoothness alone, fitted to the large bench's staircases of the extracted core (the final run
+    of the drawn core, trimmed code, five corners), left residuals of 0.28 to 0.66 dB at the drive
+    steps either side of the 12 dBm point at four of the five corners (0.2 to 0.4 dB rms over the
+    sweep). Cause: the adaptive bias raises the gain by up to 1.4 dB before the stage saturates,
+    and a Rapp curve can only fall. Fix: a cubic expansion term, u = G x (1 + E x^2), ahead of the
+    saturation; the residuals near the point fell to 0.19 dB at most, and model_agreement is met
+    at every corner. Run: `model/fit.py` on those staircases (development).
+45. **The supply term with a fixed join was 11 to 13 % off at low drive.** The first form,
+    i = sqrt(Iq^2 + (kB y)^2), has one free parameter, and its Pdc missed the large bench's by up
+    to 13 % (ss_cold, -10 dBm). Cause: the transistors leave the idle current later and more
+    sharply than that form does. Fix: the knee n, i = Iq (1 + (kB |y| / Iq)^n)^(1/n); 6 % at most.
+    Run: the same staircases (development).
+46. **Smoothness held at the trimmed code put the model 0.92 dB off at code 0000.** The first bench
+    scaled G, E, Vsat and kB with the idle current and held p and n, and at tt the model missed the
+    far code's 12 dBm point by 0.92 dB: p was 2.13 at code 1000 and 1.20 at code 0000. Fix: p - 1/2
+    and n - 1 follow the idle current as well; the far code's error fell to 0.008 dB. Run: `signoff
+    sim signoff/aucab.toml model --corner tt`.
+47. **A fit that ended on its bound stopped the bench.** Under the planted fault of the cascode's
+    divider tap, the ss_cold staircases were fitted best with the smoothness on its bound, p = 1/2,
+    at both codes, and the scaling exponent of p - 1/2 divided zero by zero. Fix: the distance to
+    the bound is floored at 1e-6 before the exponent is taken. Run: `signoff sim signoff/aucab.toml
+    model --corner ss_cold` on a copy of the project with the fault's patch applied.
