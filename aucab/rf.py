@@ -131,20 +131,25 @@ def gain_db(pout_dbm, pin_dbm):
     return pout_dbm - pin_dbm
 
 
+def _drive_steps(pin_dbm, pout_dbm, figure):
+    pin_dbm = [float(value) for value in pin_dbm]
+    pout_dbm = [float(value) for value in pout_dbm]
+    if len(pin_dbm) != len(pout_dbm) or len(pin_dbm) < 2:
+        raise ValueError(f"{figure} needs at least two drive steps, each with its output")
+    if not all(map(math.isfinite, pin_dbm + pout_dbm)):
+        raise ValueError("a drive step has no finite power")
+    if any(later <= earlier for earlier, later in zip(pin_dbm, pin_dbm[1:])):
+        raise ValueError("the drive steps do not rise")
+    return pin_dbm, pout_dbm
+
+
 def point_at(pin_dbm, pout_dbm, target_dbm=POUT_TARGET_DBM, max_step_db=MAX_STEP_DB):
     """The available input power at which Pout first reaches the target, interpolated in dB.
 
     The drive steps around the crossing must be at most max_step_db apart, so that the point is
     found, not guessed. Returns the input power in dBm.
     """
-    pin_dbm = [float(value) for value in pin_dbm]
-    pout_dbm = [float(value) for value in pout_dbm]
-    if len(pin_dbm) != len(pout_dbm) or len(pin_dbm) < 2:
-        raise ValueError("the 12 dBm point needs at least two drive steps, each with its output")
-    if not all(map(math.isfinite, pin_dbm + pout_dbm)):
-        raise ValueError("a drive step has no finite power")
-    if any(later <= earlier for earlier, later in zip(pin_dbm, pin_dbm[1:])):
-        raise ValueError("the drive steps do not rise")
+    pin_dbm, pout_dbm = _drive_steps(pin_dbm, pout_dbm, "the 12 dBm point")
     for step in range(len(pin_dbm) - 1):
         low, high = pout_dbm[step], pout_dbm[step + 1]
         if low <= target_dbm <= high and high > low:
@@ -190,18 +195,10 @@ def peak_abs(values):
     return float(max(values.max(), -values.min()))
 
 
-
 def op1db_dbm(pin_dbm, pout_dbm, max_step_db=MAX_STEP_DB):
     """Output power where the transducer gain has fallen 1 dB below its small-signal value (the gain
     at the lowest drive step), past any expansion: the first such crossing, interpolated in dB."""
-    pin_dbm = [float(value) for value in pin_dbm]
-    pout_dbm = [float(value) for value in pout_dbm]
-    if len(pin_dbm) != len(pout_dbm) or len(pin_dbm) < 2:
-        raise ValueError("OP1dB needs at least two drive steps, each with its output")
-    if not all(map(math.isfinite, pin_dbm + pout_dbm)):
-        raise ValueError("a drive step has no finite power")
-    if any(later <= earlier for earlier, later in zip(pin_dbm, pin_dbm[1:])):
-        raise ValueError("the drive steps do not rise")
+    pin_dbm, pout_dbm = _drive_steps(pin_dbm, pout_dbm, "OP1dB")
     gains = [gain_db(pout, pin) for pin, pout in zip(pin_dbm, pout_dbm)]
     target = gains[0] - 1.0
     for step in range(len(gains) - 1):

@@ -8,10 +8,12 @@ it toward class A, so the stage is efficient at back-off and stays linear at 12 
 the stage sets the idle current from a 10 uA reference, and a 4-bit production trim, with the
 tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at every corner.
 
-**Status: the core is drawn.** pa_stage, adaptive_bias and replica_mirror are laid out by one Magic
-script, clean in DRC and LVS, and every bench simulates their extraction; trim_ladder and
-cascode_divider stay schematics, and the networks are modelled. The Verilog-A model is not built
-yet (`signoff/pending`).
+**Status: built to the specification.** pa_stage, adaptive_bias and replica_mirror are laid out by
+one Magic script, clean in DRC and LVS, and every bench simulates their extraction; trim_ladder and
+cascode_divider stay schematics, and the networks are modelled. A Verilog-A model (OpenVAF), fitted
+at every corner on the extracted core, carries the power sweeps. Two project rows on the CS
+device's gate stress at +10 dBm stay open (`signoff/pending`), so the absolute-maximum input is
++3 dBm. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -59,12 +61,16 @@ The worst corner is named.
 | Replica follower loop phase margin | 71.2 deg | at least 45 | ff_cold | extracted | loop bench |
 | Start-up settling from a 1 us supply ramp | 1.42 us | at most 20 | ss_cold | extracted | startup bench |
 | Quiescent power, typical | 14.78 mW | at most 28 | tt | extracted | idle bench |
-| Model agreement at the 12 dBm point | not built | at most 0.5 dB | | model | pending |
-| PAE at 6 dBm out (stretch) | not built | at least 10 % | tt | model | pending |
-| OP1dB (stretch) | not built | at least 15 dBm | tt | model | pending |
+| Model agreement at the 12 dBm point, abs(model Pout less 12 dBm) | 0.18 dB | at most 0.5 | ss_cold | model against extracted | model bench |
+| PAE at 6 dBm out (stretch) | 13.05 % | at least 10 | tt | model | model bench |
+| OP1dB (stretch) | 15.94 dBm | at least 15 | tt | model | model bench |
 
 The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS match and an
-extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`).
+extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
+`signoff/aucab.toml` both circuit faults are caught: trim_ladder's code pins t2 and t3 swapped, by
+the trim's rejection (row trim_accepted), and the cascode gate tied to the wrong divider tap, by the
+model's output power from +3 dBm (row model_function; 2.0 dBm at ss_cold in a run of the model
+bench on the patched copy).
 
 The project's own rows, from the design review (doc/design_review.rst):
 
@@ -84,6 +90,9 @@ The project's own rows, from the design review (doc/design_review.rst):
 | R18: peak abs(Vgd) of the cascode | 4.63 V | at most 5.5 | ff_cold | extracted | large bench |
 | R18: peak abs(Vds) of the cascode | 5.63 V | at most 10.5 | ff_cold | extracted | large bench |
 | The trim accepts the part | every corner | no rejection | | extracted | idle bench |
+| The model's Pout from +3 dBm available | 13.55 dBm | at least 12 | ss_hot | model | model bench |
+| The model's small-signal gain | 11.72 dB | at least 10 | ss_hot | model | model bench |
+| The model's PAE at 12 dBm out | 26.9 % | at least 20 | ff_hot | model | model bench |
 
 Other figures of the same run, for the datasheet (extracted, large bench): output at the 12 dBm
 point needs -3.53 (ff_cold) to -0.77 dBm (ss_hot) available; saturated output at +10 dBm 14.4
@@ -95,6 +104,23 @@ point needs -3.53 (ff_cold) to -0.77 dBm (ss_hot) available; saturated output at
 ![The trim table a tester reads at 27 C, 3.3 V](doc/trim_table.png)
 
 The plots are drawn by `doc/plots.py` (`make plots`) from that run's records.
+
+### Behavioural model
+
+`model/aucab_pa.va` is a memoryless Rapp transfer with an expansion term for the adaptive bias and
+a supply-current term, whose gain, saturation and current follow the idle current and the trim
+code (doc/model.md). The model bench fits it at each corner from its own runs of the extracted core
+and compares it at the 12 dBm point: within 0.18 dB at every corner. `model/corners.spice` holds the
+five fitted parameter sets, and `make model-sweeps` runs them at all sixteen codes
+(doc/model_sweeps.md).
+
+![Model against the extracted core at tt](doc/model_vs_core.png)
+
+### Logic
+
+Aucab has no logic. The code pins drive the trim switches directly, and nothing is clocked or
+synthesised, so the specification's logic items (a self-checking bench, the reset test in Icarus,
+the OpenROAD flow and a planted logic fault) do not apply.
 
 ### Absolute maximum input
 
@@ -148,16 +174,17 @@ built GDS by `doc/layout_plot.py`.
 | networks (modelled) | `netlists/match_in.spice`, `netlists/match_out.spice` |
 | benches | `benches/*.sp` (plain decks), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
-| product Python | `aucab/trim.py` (the tester's procedure), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
+| product Python | `aucab/trim.py` (the tester's procedure and its command line), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
+| behavioural model | `model/aucab_pa.va` (Verilog-A), `model/fit.py` (the fit), `model/corners.spice` (fitted cards, generated), `benches/model_bench.py` and `benches/model.sp` (the model bench) |
 | sign-off | `signoff/aucab.toml` (the whole amplifier), `signoff/aucab_core.toml` (the drawn core), copies of the lock, `signoff/pending` |
 | planted faults | `tests/faults/*.patch` |
-| docs | `doc/design.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/sweeps.md`, `doc/crossings.md` |
+| docs | `doc/datasheet.md`, `doc/design.md`, `doc/model.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/sweeps.md`, `doc/model_sweeps.md` (generated), `doc/crossings.md` |
 
 ## Set up and test
 
 Sign-off uses `signoff`, a command that this project needs and does not ship: it must be on the
-machine, with ngspice (and libngspice), xschem, Magic, netgen, KLayout and the SKY130 kit under
-`PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+machine, with ngspice (and libngspice), OpenVAF, xschem, Magic, netgen, KLayout and the SKY130 kit
+under `PDK_ROOT`. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something else failed.
 
 On a fresh machine of that kind, one command does the set-up and passes the tests (it is what CI
@@ -171,6 +198,13 @@ prints Pout, PAE and compression):
     make setup sim
 
 `make check` is the test command itself: netlists from the schematics, the core's layout and
-extraction, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and `signoff/aucab.toml`,
-whole. `make loadline` and `make vcas` run the sweeps recorded in doc/sweeps.md, and
-`make crossings` the crossings recorded in doc/crossings.md.
+extraction, the compiled model, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and
+`signoff/aucab.toml`, whole. `make loadline` and `make vcas` run the sweeps recorded in
+doc/sweeps.md, `make crossings` the crossings recorded in doc/crossings.md, and `make model-sweeps`
+the model's sweeps recorded in doc/model_sweeps.md.
+
+On the tester, the trim runs from a log of the sixteen readings (code and drain current in mA, one
+line each), and the exit status is 0 for a trimmed part, 1 for a rejected part and 2 for a log that
+can't be read:
+
+    python3 -m aucab.trim readings.txt

@@ -1,0 +1,241 @@
+# Aucab datasheet
+
+Aucab is a 2.45 GHz single-ended CMOS power amplifier hard macro on SKY130 for a low-power radio.
+It delivers 12 dBm into 50 ohm at a PAE of 26.99 % or better over process, a 3.0 to 3.6 V supply
+and -40 to 85 C, on the extracted layout of its core. A thin-oxide common-source device under a thick-oxide
+common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
+at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
+gain expands by up to 1.4 dB instead of compressing at 12 dBm. A replica of the stage sets the idle
+current from a 10 uA reference, and a 4-bit trim, set once on the tester, holds it within 10 % of
+4 mA. The input and output L-match networks are outside the macro.
+
+## Sources of the figures
+
+Every figure below names its source and its run.
+
+- **extracted**: the drawn core (pa_stage, adaptive_bias, replica_mirror) as Magic extracts it,
+  capacitance only, with trim_ladder and cascode_divider as schematics and both networks modelled.
+  Run: `signoff run signoff/aucab.toml` in `.ci/run` (2026-12-23), the bench named in each row, on a
+  part trimmed by the product procedure at 27 C and 3.3 V. signoff's own tables call this mix
+  "schematic", because two leaves are schematics.
+- **model**: the Verilog-A model, fitted at each corner by the model bench of the same run.
+- **schematic**: the leaf schematics alone (named where used).
+
+Min and max are over the five corners of the table below, and typ is tt. The corners pair the
+process with the passives: slow with high resistance and capacitance, fast with low.
+
+| corner | process | vdd | temperature |
+|---|---|---|---|
+| tt | typical | 3.3 V | 27 C |
+| ss_cold | slow | 3.0 V | -40 C |
+| ss_hot | slow | 3.0 V | 85 C |
+| ff_cold | fast | 3.6 V | -40 C |
+| ff_hot | fast | 3.6 V | 85 C |
+
+## Block diagram
+
+```
+ 50 ohm source                 vdd (3.0-3.6 V)                      drain feed (same voltage)
+      |                          |                                          |
+  [match_in]              [cascode_divider]--vcas--+---------+     [match_out: choke + series C]--50 ohm
+      |                                            |         |              |
+    rfin --Cin--+--Rgs-- [pa_stage: CS nfet_01v8 under CG g5v0d10v5, Rf-Cf] --- rfout
+                |  \                                         |
+                |   Ccl-[clamp]                              |
+                +--- [adaptive_bias: M1 sense -> M2 drive] <-- vrep
+                                                             |
+ iref 10 uA --> [trim_ladder] --ibias--> [replica_mirror: 1/10 copy of the stack, follower loop]
+ t3..t0 (static)
+ macro = pa_stage + adaptive_bias + replica_mirror (drawn) + trim_ladder + cascode_divider
+```
+
+## Key parameters
+
+2.45 GHz, 50 ohm source and load through the networks, trimmed part.
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| Output power from +3 dBm available | 13.40 | 15.71 | 16.97 | dBm | extracted | function bench |
+| PAE at 12 dBm output, all supplies | 26.99 | 28.60 | 30.64 | % | extracted | large bench |
+| Available input for 12 dBm output | -3.53 | -2.83 | -0.77 | dBm | extracted | large bench |
+| Compression at 12 dBm output (negative is expansion) | -1.36 | -1.28 | -0.36 | dB | extracted | large bench |
+| Small-signal gain, S21 | 12.01 | 13.59 | 15.22 | dB | extracted | sp bench |
+| Output power at +10 dBm available | 14.43 | 16.72 | 17.98 | dBm | extracted | large bench |
+| OP1dB | 13.50 | 15.94 | 17.03 | dBm | model | model bench |
+| PAE at 6 dBm output | 12.05 | 13.05 | 14.15 | % | model | model bench |
+| Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.908 | 3.93 | 4.050 | mA | extracted | idle bench |
+| Quiescent power, RF off | | 14.78 | | mW | extracted | idle bench |
+| Model output at the core's 12 dBm point, error | 0.018 | 0.090 | 0.181 | dB | model against extracted | model bench |
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| rfin | in | RF | RF input, DC-blocked inside by Cin; match_in from the 50 ohm source |
+| rfout | out | RF | cascode drain; fed from the drain feed through match_out's choke, to 50 ohm through its series capacitor |
+| vdd | supply | 3.0 to 3.6 V | bias blocks and cascode divider |
+| vss | ground | 0 V | the one ground; taps the substrate |
+| iref | in | 10 uA | reference current into an nMOS diode |
+| t0 t1 t2 t3 | in | 0 or vdd, static | trim code, t0 least significant; code 0000 gives the least idle current |
+
+The drain feed is not a pin of the macro. It is the supply of match_out's choke, at the same voltage
+as vdd, and it carries the stage's drain current, 3.93 mA idle at tt. The vdd pin takes 0.55 mA at
+idle (quiescent power less the drain current, idle bench at tt). At 12 dBm output both supplies
+give 16.3 mA at tt (large bench, extracted); the bench does not split that current between them.
+
+## Absolute maximum ratings
+
+| parameter | max | reason |
+|---|---|---|
+| Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.20 V at +10 dBm (ss_cold). |
+| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.606 V of its 1.8 V rating (ff_hot, +10 dBm; large bench, extracted). No run went above 3.6 V. |
+| Code pins | vdd | The switches are thick-oxide devices driven between 0 and vdd. |
+| Temperature | 85 C | The highest temperature simulated. |
+
+Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
+and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.63 V gate to drain and 5.63 V
+drain to source (ff_cold; large bench, extracted).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd, and the drain feed at the same voltage | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current into iref | | 10 | | uA |
+| Available input power | | | +3 | dBm |
+| Source and load impedance, outside the networks | | 50 | | ohm |
+
+## Electrical characteristics
+
+### RF
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| Small-signal gain S21 at 2.45 GHz | 12.01 | 13.59 | 15.22 | dB | extracted | sp bench |
+| Input return loss at 2.45 GHz | 10.6 | 16.7 | 16.7 | dB | extracted | sp bench (its S-parameter file) |
+| Output return loss at 2.45 GHz | 4.1 | 5.9 | 10.5 | dB | extracted | sp bench (its S-parameter file) |
+| Least Rollett K, 0.5 to 10 GHz | 1.585 | 1.875 | 2.199 | | extracted | sp bench |
+| Greatest abs(delta), 0.5 to 10 GHz | 0.9978 | 0.9983 | 0.9986 | | extracted | sp bench |
+| Least K at code 1111 | 1.527 | 1.760 | 2.032 | | extracted | sp bench |
+| Least K at the bias that drive raises (R15) | 1.517 | 1.657 | 1.799 | | extracted | sp bench |
+| Output power from +3 dBm available | 13.40 | 15.71 | 16.97 | dBm | extracted | function bench |
+| Available input for 12 dBm output | -3.53 | -2.83 | -0.77 | dBm | extracted | large bench |
+| PAE at 12 dBm output | 26.99 | 28.60 | 30.64 | % | extracted | large bench |
+| Compression at 12 dBm output | -1.36 | -1.28 | -0.36 | dB | extracted | large bench |
+| Greatest gain expansion over the sweep | 0.51 | 1.32 | 1.38 | dB | extracted | large bench |
+| Output power at +10 dBm available | 14.43 | 16.72 | 17.98 | dBm | extracted | large bench |
+| Output network efficiency at 12 dBm output | 87.7 | 89.0 | 90.0 | % | extracted | large bench |
+| OP1dB | 13.50 | 15.94 | 17.03 | dBm | model | model bench |
+| PAE at 6 dBm output | 12.05 | 13.05 | 14.15 | % | model | model bench |
+
+K stays above 1 and abs(delta) below 1 at every frequency from 0.5 to 10 GHz. abs(delta) comes
+close to 1 at 0.5 GHz, where match_in's shunt inductor and match_out's choke reflect almost
+everything at both ports.
+
+### Bias
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| Idle drain current after trim, 9 points (3.0, 3.3, 3.6 V by -40, 27, 85 C) at tt, ss_cold, ff_cold | 3.908 | 3.93 | 4.050 | mA | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.901 | | 4.097 | mA | extracted | idle bench |
+| Untrimmed idle drain current, code 1000 | 3.863 | 3.930 | 3.932 | mA | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean | 2.7 | | 3.7 | % | extracted | idle bench |
+| Quiescent power, RF off | | 14.78 | | mW | extracted | idle bench |
+| Rise of the CS gate's mean from RF off to +3 dBm | 55.6 | 97.5 | 137.4 | mV | extracted | function bench |
+| Replica follower loop phase margin | 71.2 | 71.8 | 72.2 | deg | extracted | loop bench |
+| Start-up settling from a 1 us supply ramp, to 5 % | 1.11 | 1.16 | 1.42 | us | extracted | startup bench |
+| Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.1 | 8.0 | 11.1 | mV | extracted | idle bench |
+| Peak CS drain voltage, drive up to +10 dBm | 0.94 | 1.27 | 1.606 | V | extracted | large bench |
+
+## Trim
+
+The tester trims each part once, at 27 C and 3.3 V with RF off, by reading the drain feed's
+current at every code. The procedure (`aucab/trim.py`) rejects a table that is reversed or not
+monotonic, a reading that is missing, garbled or stale, and a part that no code brings within 5 %
+of 4 mA. It then searches for the least code that reads at least 4 mA and keeps the nearer of that
+code and the one below it. The chosen code is burnt into the part's static code pins.
+
+    python3 -m aucab.trim readings.txt
+
+The log holds one line per code, the code (decimal, or four binary digits as t3 t2 t1 t0) and the
+current in mA. The command prints the chosen code and its reading, and exits with 0 for a trimmed
+part, 1 for a rejected part and 2 for a log that can't be read.
+
+The code table at 27 C and 3.3 V, tt (idle bench, extracted):
+
+| code | 0000 | 0001 | 0010 | 0011 | 0100 | 0101 | 0110 | 0111 |
+|---|---|---|---|---|---|---|---|---|
+| idle drain current, mA | 2.613 | 2.778 | 2.942 | 3.107 | 3.271 | 3.436 | 3.601 | 3.765 |
+| **code** | **1000** | **1001** | **1010** | **1011** | **1100** | **1101** | **1110** | **1111** |
+| idle drain current, mA | 3.930 | 4.095 | 4.260 | 4.425 | 4.590 | 4.755 | 4.920 | 5.085 |
+
+One code step is 0.165 mA (4.1 % of 4 mA), so the trimmed current is within 2.1 % of 4 mA at 27 C
+and 3.3 V. The range from 2.61 to 5.09 mA covers the process corners and the replica's mismatch
+(sigma/mean up to 3.7 %) with codes to spare at both ends. Trimmed codes were 1000 at tt, ss_cold
+and ss_hot, and 1001 at ff_cold and ff_hot.
+
+![The trim table at 27 C, 3.3 V, tt](trim_table.png)
+
+## Plots
+
+![Pout, PAE and the adaptive bias's rise against drive at the five corners (extracted, large bench)](large_corners.png)
+
+![Model against the extracted core at tt, five codes (make model-sweeps)](model_vs_core.png)
+
+![S-parameters, K and abs(delta) against frequency at the five corners (extracted, sp bench)](sparams.png)
+
+![The drawn core](layout.png)
+
+## Behavioural model
+
+`model/aucab_pa.va` is a memoryless model of the amplifier with both networks, seen from 50 ohm, for
+system simulation: a Rapp saturating transfer with an expansion term for the adaptive bias, and a
+supply current that joins the idle current to a class-B current. Its gain, saturation and supply
+current follow the trim code through the idle current. `model/corners.spice` holds the parameter
+set fitted at each corner. The model's output at the core's 12 dBm point is within 0.18 dB at every
+corner, and at three codes that the fit never saw it is within 0.08 dB at tt. It carries no memory,
+no AM-to-PM and no port mismatch. doc/model.md gives its equations, parameters and limits, and
+doc/model_sweeps.md its sweeps at all sixteen codes.
+
+| model figure, trimmed code, fitted at each corner | min | typ | max | unit | run |
+|---|---|---|---|---|---|
+| Output power from +3 dBm available | 13.55 | 15.81 | 17.02 | dBm | model bench |
+| Small-signal gain | 11.72 | 13.35 | 14.97 | dB | model bench |
+| PAE at 12 dBm output | 26.93 | 28.77 | 30.71 | % | model bench |
+| Error at the core's 12 dBm point | 0.018 | 0.090 | 0.181 | dB | model bench |
+
+## Integration
+
+- **Networks.** match_in is a 0.53 pF series MIM (W = L = 16 um) and a 4.75 nH shunt inductor to
+  ground. match_out is a 3.5 nH choke from the drain feed to rfout and a 1.295 pF series MIM
+  (W = L = 25.3 um) to the load, which presents a 90 ohm load line at the drain. Both inductors were
+  simulated with Q = 15, which costs 10 to 12 % of the output power in match_out (network efficiency
+  87.7 to 90.0 %). Both networks were tuned to the extracted core. An inductor of other Q or value
+  moves the gain, the 12 dBm point and the PAE, so the networks must be rebuilt to these values.
+- **Drain feed.** The drain current reaches rfout only through match_out's choke, from a supply at
+  vdd's voltage. Decouple it at the choke. Both supplies together give 30.4 mA at +10 dBm
+  available at tt (large bench, extracted).
+- **Ground.** All figures were simulated with vss on an ideal ground. In the review of the first
+  cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source return cost 0.3 dB of gain
+  at ss_hot, so the CS ground strap must reach the package ground directly.
+- **Resistance is not extracted.** The extraction carries capacitance only, so the resistance of
+  the CS and CG gate and drain straps is not in any figure. The straps are drawn wide and short.
+- **Placement.** replica_mirror sits beside pa_stage's CS row with its CS fingers parallel to it,
+  which the trimmed idle's mismatch figures assume (doc/layout.md).
+
+## Logic
+
+Aucab has no logic. The code pins drive the trim switches directly, and nothing is clocked or
+synthesised, so no logic bench, reset test, OpenROAD flow or logic fault applies.
+
+## Not run
+
+- Resistance extraction (capacitance only), and inductance of the layout.
+- Noise. ngspice has no periodic noise analysis, and no noise figure or phase noise is claimed.
+- Harmonics and spectral mask, AM-to-PM, and modulated signals.
+- The ground impedance on the extracted core (only the first cut's schematic, R16).
+- Supplies above 3.6 V, temperatures outside -40 to 85 C, and the six crossings outside the five
+  corners other than as recorded in doc/crossings.md (all six met every row there, outside CI).
+- Device ratings during a supply ramp: the start-up bench measures settling only.
+- ESD, electromigration and ageing.
