@@ -126,7 +126,8 @@ configurations, whole), and its figures are on the extracted layout of the three
        drain straps sized for 50 mA; match_out retuned to the extracted drain capacitance.
      - gain and core_gain on the extracted core: 12.01 dB at ss_hot in both; project row
        drain_cap (drain bench) 0.634 pF at most. The networks were retuned (doc/failures.md,
-       entry 40).
+       entry 40). The datasheet's section Integration states the ideal ground that the gain was
+       shown with, and the first cut's 0.3 dB for 0.5 ohm and 50 pH.
    * - R17
      - ss_cold, +3 dBm available: the function rows drove the part past its stated absolute
        maximum (+2 dBm).

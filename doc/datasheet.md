@@ -2,8 +2,8 @@
 
 Aucab is a 2.45 GHz single-ended CMOS power amplifier hard macro on SKY130 for a low-power radio.
 It delivers 12 dBm into 50 ohm at a PAE of 26.99 % or better over process, a 3.0 to 3.6 V supply
-and -40 to 85 C, on the extracted layout of its core. A thin-oxide common-source device under a thick-oxide
-common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
+and -40 to 85 C, on the extracted layout of its core. A thin-oxide common-source device under a
+thick-oxide common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
 at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
 gain expands by up to 1.4 dB instead of compressing at 12 dBm. A replica of the stage sets the idle
 current from a 10 uA reference, and a 4-bit trim, set once on the tester, holds it within 10 % of
@@ -171,9 +171,9 @@ The code table at 27 C and 3.3 V, tt (idle bench, extracted):
 | idle drain current, mA | 3.930 | 4.095 | 4.260 | 4.425 | 4.590 | 4.755 | 4.920 | 5.085 |
 
 One code step is 0.165 mA (4.1 % of 4 mA), so the trimmed current is within 2.1 % of 4 mA at 27 C
-and 3.3 V. The range from 2.61 to 5.09 mA covers the process corners and the replica's mismatch
-(sigma/mean up to 3.7 %) with codes to spare at both ends. Trimmed codes were 1000 at tt, ss_cold
-and ss_hot, and 1001 at ff_cold and ff_hot.
+and 3.3 V. The range at tt, 2.61 to 5.09 mA, runs from 35 % under to 27 % over 4 mA. Every corner and
+each of the 20 mismatch samples at tt, ss_cold and ff_cold was trimmed (idle bench). Trimmed codes
+were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
 ![The trim table at 27 C, 3.3 V, tt](trim_table.png)
 
@@ -235,7 +235,8 @@ synthesised, so no logic bench, reset test, OpenROAD flow or logic fault applies
 - Noise. ngspice has no periodic noise analysis, and no noise figure or phase noise is claimed.
 - Harmonics and spectral mask, AM-to-PM, and modulated signals.
 - The ground impedance on the extracted core (only the first cut's schematic, R16).
-- Supplies above 3.6 V, temperatures outside -40 to 85 C, and the six crossings outside the five
-  corners other than as recorded in doc/crossings.md (all six met every row there, outside CI).
+- Supplies above 3.6 V and temperatures outside -40 to 85 C. Six crossings of process, passives,
+  supply and temperature beyond the five corners were run outside CI, and all six met every row
+  of the specification (doc/crossings.md).
 - Device ratings during a supply ramp: the start-up bench measures settling only.
 - ESD, electromigration and ageing.

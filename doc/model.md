@@ -90,7 +90,8 @@ build/model-sweeps/fits of `make model-sweeps`; `signoff run` makes the same fig
 | ff_hot | 1001 | 11.98 dBm | 13.03 dB | 26.9 % | 27.0 % | 16.31 dBm | 12.0 % |
 
 The worst agreement is 0.18 dB at ss_cold, against the specification's 0.5 dB. The model's PAE
-at its own 12 dBm point is within 1.1 points of the core's. OP1dB and PAE at 6 dBm are the model's
+at its own 12 dBm point is within 0.9 points of the core's, and within 1.1 points when both are
+taken at the core's 12 dBm point. OP1dB and PAE at 6 dBm are the model's
 figures. The model's small-signal gain is 0.13 to 0.23 dB below the core's gain at -20 dBm, and the
 fit's largest residuals (0.19 to 0.36 dB) sit at the low drive steps, at -10 dBm at four corners.
 
