@@ -13,7 +13,7 @@ DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout extracted model setup sim test check loadline vcas crossings plots model-sweeps clean
+.PHONY: all netlists layout extracted model setup sim test check loadline vcas powerup crossings plots model-sweeps clean
 all: netlists layout extracted model
 
 netlists: $(NETLISTS) $(SUBCKTS)
@@ -83,6 +83,10 @@ loadline:
 
 vcas:
 	$(PYTHON) benches/sweeps/vcas.py
+
+# Power-up and power-down stress at the five corners, from the last signoff run (doc/sweeps.md).
+powerup:
+	$(PYTHON) benches/sweeps/powerup.py
 
 # The model at five corners and sixteen codes, against the extracted core at tt (doc/model_sweeps.md,
 # doc/model_vs_core.png; about 10 minutes on 8 cores, not run by CI).

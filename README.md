@@ -200,8 +200,9 @@ prints Pout, PAE and compression):
 `make check` is the test command itself: netlists from the schematics, the core's layout and
 extraction, the compiled model, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and
 `signoff/aucab.toml`, whole. `make loadline` and `make vcas` run the sweeps recorded in
-doc/sweeps.md, `make crossings` the crossings recorded in doc/crossings.md, and `make model-sweeps`
-the model's sweeps recorded in doc/model_sweeps.md.
+doc/sweeps.md, `make crossings` the crossings recorded in doc/crossings.md, `make model-sweeps` the
+model's sweeps recorded in doc/model_sweeps.md, and `make powerup` the power-up and power-down
+stress recorded in doc/sweeps.md.
 
 On the tester, the trim runs from a log of the sixteen readings (code and drain current in mA, one
 line each), and the exit status is 0 for a trimmed part, 1 for a rejected part and 2 for a log that

@@ -238,5 +238,8 @@ synthesised, so no logic bench, reset test, OpenROAD flow or logic fault applies
 - Supplies above 3.6 V and temperatures outside -40 to 85 C. Six crossings of process, passives,
   supply and temperature beyond the five corners were run outside CI, and all six met every row
   of the specification (doc/crossings.md).
-- Device ratings during a supply ramp: the start-up bench measures settling only.
+- Device ratings during supply ramps were run outside CI only, for the CS device, M1 and the
+  cascode (1 us ramps up and down, RF off, five corners; `make powerup`, doc/sweeps.md). All
+  stayed within their ratings, the CS gate at 1.48 V at most (ss_cold). The other devices were not
+  watched, and no ramp faster than 1 us was run.
 - ESD, electromigration and ageing.

@@ -1,11 +1,12 @@
-# Sweeps of the RF core: load line (R5) and cascode gate voltage (R4)
+# Sweeps: load line (R5), cascode gate voltage (R4) and power-up
 
 The two sweeps that set match_out's load line and cascode_divider's ratio, with the first-cut
 figures of the RF core at the five corners that followed from them. Every figure on this page is
 from the **schematic**: the xschem netlist of `cells/pa_stage.sch` (estimated wire loads
 Cw_g 30 fF, Cw_x 50 fF, Cw_d 100 fF included), the kit's models for the corner through
-`benches/header.py`, ngspice-45 on one thread. None is from the model or an extracted layout.
-Runs of 2026-12-23 on the development machine.
+`benches/header.py`, ngspice-45 on one thread. None is from the model or an extracted layout,
+except the power-up check at the end, which runs on the extracted core. Runs of 2026-12-23 on the
+development machine.
 
 ## The bench of both sweeps
 
@@ -136,3 +137,25 @@ At ss_hot the compression row rests on the adaptive bias: with a constant rise a
 0, 25, 50 and 80 mV it is 1.16, 0.78, 0.41 and -0.09 dB. The CS device's peak |Vgs| passes 1.8 V
 above about +3 dBm available at every corner (2.7 to 2.9 V at +10 dBm) and its |Vgd| between +3 and
 +6 dBm: the first cut holds the project's R3 rows to +3 dBm only.
+
+## Power-up and power-down (make powerup)
+
+`benches/powerup.sp` ramps vdd and the drain feed from 0 to the corner's supply in 1 us, holds them
+for 19 us and ramps them back to 0 in 1 us, RF off, on the trimmed part. `make powerup` runs it at
+the five corners from the start-up folders of the last `signoff run signoff/aucab.toml` (extracted
+core, that run's trimmed codes) and prints the peaks over the whole record. It watches the CS
+device, the sense device M1 and the cascode only, the devices that the large bench watches under
+drive. Run on 2026-12-23 after the sign-off run of that day:
+
+| corner | code | CS abs(Vgs) | CS abs(Vgd) | CS abs(Vds) | M1 abs(Vgs) | M1 abs(Vgd) | cascode abs(Vgd) | cascode abs(Vds) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 1.303 | 1.280 | 0.968 | 0.889 | 0.889 | 2.102 | 3.063 |
+| ss_cold | 1000 | 1.479 | 1.466 | 0.707 | 1.025 | 1.025 | 2.045 | 2.985 |
+| ss_hot | 1000 | 1.390 | 1.362 | 0.800 | 0.952 | 0.952 | 2.066 | 2.954 |
+| ff_cold | 1001 | 1.213 | 1.191 | 1.130 | 0.826 | 0.826 | 2.108 | 3.096 |
+| ff_hot | 1001 | 1.099 | 1.068 | 1.227 | 0.746 | 0.746 | 2.140 | 3.027 |
+
+Every peak stays within its rating (1.8 V for the thin-oxide devices; 5.5 V gate to drain and
+10.5 V drain to source for the cascode). The CS gate rises to 1.48 V at ss_cold while the bias
+settles, well above its 0.87 V idle, so a faster supply ramp would be worth a run before it is
+allowed. The other devices of the macro were not watched.
