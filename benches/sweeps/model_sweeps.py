@@ -114,7 +114,7 @@ def main():
                              f"{row['pae_pct']:.4f},{row['pdc_mw']:.4f},{row['pdc_mw'] / fits[corner][1]['vdd']:.4f}\n")
     write_doc(run, fits, sweeps, cores)
     write_cards(fits)
-    plot(sweeps, cores, trimmed_code)
+    plot(sweeps, cores, trimmed_code, tt_params["vdd"])
 
 
 def write_doc(run, fits, sweeps, cores):
@@ -170,26 +170,27 @@ def write_cards(fits):
     (ROOT / "model/corners.spice").write_text("\n".join(lines) + "\n")
 
 
-def plot(sweeps, cores, trimmed_code):
+def plot(sweeps, cores, trimmed_code, vdd):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (power, pae, current) = plt.subplots(1, 3, figsize=(11, 3.4))
+    figure, (power, gain, pae, current) = plt.subplots(1, 4, figsize=(13, 3.4))
     for index, code in enumerate(sorted(cores)):
         colour = f"C{index}"
         model_rows, core_rows = sweeps[("tt", code)], cores[code]
         label = f"{code:04b}" + (" trimmed" if code == trimmed_code else "")
-        for axis, name in ((power, "pout_dbm"), (pae, "pae_pct"), (current, "pdc_mw")):
-            scale = 1 / 3.3 if name == "pdc_mw" else 1
+        for axis, name in ((power, "pout_dbm"), (gain, "gain_db"), (pae, "pae_pct"), (current, "pdc_mw")):
+            scale = 1 / vdd if name == "pdc_mw" else 1
             axis.plot(bench.column(model_rows, "pin_dbm"), [scale * v for v in bench.column(model_rows, name)], color=colour,
                       label=f"model {label}")
             axis.plot(bench.column(core_rows, "pin_dbm"), [scale * v for v in bench.column(core_rows, name)], "o", color=colour,
                       markersize=3, label=f"core {label}")
     power.set_ylabel("Pout (dBm)")
+    gain.set_ylabel("transducer gain (dB)")
     pae.set_ylabel("PAE (%)")
     current.set_ylabel("supply current (mA)")
-    for axis in (power, pae, current):
+    for axis in (power, gain, pae, current):
         axis.set_xlabel("available input power (dBm)")
         axis.grid(alpha=0.3)
     power.legend(fontsize=6)
