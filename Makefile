@@ -93,6 +93,7 @@ powerup:
 model-sweeps: netlists layout extracted model
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) benches/sweeps/model_sweeps.py
+	$(PYTHON) doc/model_plot.py
 
 # The datasheet's plots (doc/*.png) from the last sign-off run and the built GDS.
 plots: layout

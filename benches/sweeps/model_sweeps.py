@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """The model's sweeps at the five corners and all sixteen codes, against the extracted core at tt.
 
-    python3 benches/sweeps/model_sweeps.py        # make model-sweeps: fits, sweeps, doc table and plot
+    python3 benches/sweeps/model_sweeps.py        # make model-sweeps: fits, sweeps and the doc table
 
 1. signoff sim runs the model bench at every corner (the fits, on the extracted core).
 2. The compiled model runs from -20 to +10 dBm available in 0.5 dB steps at each corner and code.
 3. At tt the large deck runs on the extracted core at three more codes, which the fit never saw,
    to show how far the model's code laws carry.
-Writes doc/model_sweeps.md (a generated table), doc/model_vs_core.png and model/corners.spice (the
-five fitted parameter sets as .model cards).
+Writes doc/model_sweeps.md (a generated table) and model/corners.spice (the five fitted parameter
+sets as .model cards); doc/model_plot.py draws doc/model_vs_core.png from the same run folder.
 """
 import argparse
 import csv
@@ -114,7 +114,6 @@ def main():
                              f"{row['pae_pct']:.4f},{row['pdc_mw']:.4f},{row['pdc_mw'] / fits[corner][1]['vdd']:.4f}\n")
     write_doc(run, fits, sweeps, cores)
     write_cards(fits)
-    plot(sweeps, cores, trimmed_code, tt_params["vdd"])
 
 
 def write_doc(run, fits, sweeps, cores):
@@ -168,35 +167,6 @@ def write_cards(fits):
         lines += [f"* {corner}: {params['vdd']} V, {params['temp']} C, trimmed code {params['trimmed_code']:04b}",
                   card[0].replace(f".model {bench.MODEL_NAME} ", f".model aucab_pa_{corner} ")]
     (ROOT / "model/corners.spice").write_text("\n".join(lines) + "\n")
-
-
-def plot(sweeps, cores, trimmed_code, vdd):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (power, gain, pae, current) = plt.subplots(1, 4, figsize=(13, 3.4))
-    for index, code in enumerate(sorted(cores)):
-        colour = f"C{index}"
-        model_rows, core_rows = sweeps[("tt", code)], cores[code]
-        label = f"{code:04b}" + (" trimmed" if code == trimmed_code else "")
-        for axis, name in ((power, "pout_dbm"), (gain, "gain_db"), (pae, "pae_pct"), (current, "pdc_mw")):
-            scale = 1 / vdd if name == "pdc_mw" else 1
-            axis.plot(bench.column(model_rows, "pin_dbm"), [scale * v for v in bench.column(model_rows, name)], color=colour,
-                      label=f"model {label}")
-            axis.plot(bench.column(core_rows, "pin_dbm"), [scale * v for v in bench.column(core_rows, name)], "o", color=colour,
-                      markersize=3, label=f"core {label}")
-    power.set_ylabel("Pout (dBm)")
-    gain.set_ylabel("transducer gain (dB)")
-    pae.set_ylabel("PAE (%)")
-    current.set_ylabel("supply current (mA)")
-    for axis in (power, gain, pae, current):
-        axis.set_xlabel("available input power (dBm)")
-        axis.grid(alpha=0.3)
-    power.legend(fontsize=6)
-    figure.suptitle(f"tt: model (lines) against the extracted core (dots), {len(cores)} codes (make model-sweeps)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/model_vs_core.png", dpi=80)
 
 
 if __name__ == "__main__":

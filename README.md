@@ -112,7 +112,7 @@ a supply-current term, whose gain, saturation and current follow the idle curren
 code (doc/model.md). The model bench fits it at each corner from its own runs of the extracted core
 and compares it at the 12 dBm point: within 0.18 dB at every corner. `model/corners.spice` holds the
 five fitted parameter sets, and `make model-sweeps` runs them at all sixteen codes
-(doc/model_sweeps.md).
+(doc/model_sweeps.md); `doc/model_plot.py` draws the plot below from that run.
 
 ![Model against the extracted core at tt](doc/model_vs_core.png)
 
