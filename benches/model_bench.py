@@ -96,12 +96,8 @@ def model_steps(folder, card, code, pcheck_dbm, vdd_v):
         rows.append({"pin_dbm": pin_dbm, "pout_dbm": rf.dbm(pout_w), "pdc_mw": 1e3 * pdc_w,
                      "pae_pct": rf.pae_pct(pout_w, rf.watts(pin_dbm), pdc_w), "gain_db": rf.gain_db(rf.dbm(pout_w), pin_dbm)})
     check = rows.pop()
-    write_csv(folder / "model_steps.csv", rows)
+    trimmed.write_csv(folder / "model_steps.csv", rows)
     return rows, check["pout_dbm"]
-
-
-def write_csv(path, rows):
-    path.write_text("\n".join([",".join(rows[0])] + [",".join(f"{value:.6g}" for value in row.values()) for row in rows]) + "\n")
 
 
 def column(rows, name):
@@ -142,11 +138,10 @@ def main():
          "idle_table_ma": [1e3 * value for value in table_a], **model.parameters()}, indent=1) + "\n")
 
     # the compiled model at both codes, with a check step at each code's transistor 12 dBm point
-    model_rows, check = model_steps(folder / "model_trimmed", card, code, pin12["trimmed"] or 0.0, vdd_v)
-    far_rows, far_check = model_steps(folder / "model_far", card, far, pin12["far"] or 0.0, vdd_v)
-    pins, pouts, paes = column(model_rows, "pin_dbm"), column(model_rows, "pout_dbm"), column(model_rows, "pae_pct")
-    figures = {"gain_db": model_rows[0]["gain_db"], "pout_3dbm_dbm": rf.value_at(pins, pouts, FUNCTION_DBM),
-               "pout_max_dbm": max(pouts), "gain_far_db": far_rows[0]["gain_db"]}
+    model_rows, check = model_steps(folder / "model_trimmed", card, code, 0.0 if pin12["trimmed"] is None else pin12["trimmed"], vdd_v)
+    far_rows, far_check = model_steps(folder / "model_far", card, far, 0.0 if pin12["far"] is None else pin12["far"], vdd_v)
+    pins, paes = column(model_rows, "pin_dbm"), column(model_rows, "pae_pct")
+    figures = sweep_figures(model_rows) | {"gain_far_db": far_rows[0]["gain_db"]}
     if pin12["trimmed"] is not None:
         transistor_pae = rf.value_at(column(steps["trimmed"], "pin_dbm"), column(steps["trimmed"], "pae_pct"), pin12["trimmed"])
         figures |= {"pout_error_db": abs(check - rf.POUT_TARGET_DBM), "pout_error_signed_db": check - rf.POUT_TARGET_DBM,
@@ -154,16 +149,6 @@ def main():
                     "pae_error_pct": rf.value_at(pins, paes, pin12["trimmed"]) - transistor_pae}
     if pin12["far"] is not None:
         figures["pout_error_far_db"] = far_check - rf.POUT_TARGET_DBM
-    model_pin12 = point_or_none(pins, pouts, "the model")
-    if model_pin12 is not None:
-        figures |= {"pae_pct": rf.value_at(pins, paes, model_pin12), "pin_12dbm_dbm": model_pin12}
-    at6 = point_or_none(pins, pouts, "the model", target_dbm=6.0)
-    if at6 is not None:
-        figures["pae6_pct"] = rf.value_at(pins, paes, at6)
-    try:
-        figures["op1db_dbm"] = rf.op1db_dbm(pins, pouts)
-    except ValueError as error:
-        print(f"note: the model has no OP1dB: {error}")
     figures |= {
         "code": code, "far_code": far,
         "fit_worst_db": worst_db[1], "fit_worst_pin_dbm": worst_db[0],
@@ -174,6 +159,27 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def sweep_figures(rows):
+    """The model sweep's own figures: small-signal gain (-20 dBm), Pout at +3 and +10 dBm available,
+    the 12 dBm point and PAE there, PAE at 6 dBm output and OP1dB. A point that the sweep never
+    reaches is left out, with a note."""
+    pins, pouts, paes = column(rows, "pin_dbm"), column(rows, "pout_dbm"), column(rows, "pae_pct")
+    figures = {"gain_db": rows[0]["gain_db"], "pout_3dbm_dbm": rf.value_at(pins, pouts, FUNCTION_DBM),
+               "pout_10dbm_dbm": rf.value_at(pins, pouts, 10.0)}
+    at12 = point_or_none(pins, pouts, "the model")
+    if at12 is not None:
+        figures |= {"pae_pct": rf.value_at(pins, paes, at12), "pin_12dbm_dbm": at12}
+    at6 = point_or_none(pins, pouts, "the model", target_dbm=6.0)
+    if at6 is not None:
+        figures["pae6_pct"] = rf.value_at(pins, paes, at6)
+    gains = column(rows, "gain_db")
+    if min(gains) > gains[0] - 1.0:
+        print(f"note: the model: the gain never falls 1 dB below its small-signal {gains[0]:.3f} dB")
+    else:
+        figures["op1db_dbm"] = rf.op1db_dbm(pins, pouts)
+    return figures
 
 
 def point_or_none(pins, pouts, what, target_dbm=rf.POUT_TARGET_DBM):

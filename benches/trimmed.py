@@ -144,8 +144,12 @@ def large_steps(folder, params):
                      "gain_db": rf.gain_db(rf.dbm(pout_w), pin_dbm), "pdc_mw": 1e3 * pdc_w,
                      "network_eff_pct": 100.0 * pout_w / into_network_w if into_network_w > 0 else math.nan,
                      "g_mean_v": rf.mean_over(time, wave["v(xdut.xcore.g)"], start, stop)} | stress)
-    (folder / "large_steps.csv").write_text("\n".join([",".join(rows[0])] + [",".join(f"{v:.6g}" for v in row.values()) for row in rows]) + "\n")
+    write_csv(folder / "large_steps.csv", rows)
     return rows, cs_drain, stresses
+
+
+def write_csv(path, rows):
+    path.write_text("\n".join([",".join(rows[0])] + [",".join(f"{value:.6g}" for value in row.values()) for row in rows]) + "\n")
 
 
 def post_large(folder, params, _log, _ctx):

@@ -50,19 +50,12 @@ def core_run(job):
     return code, bench.transistor_steps(header, cells, folder, code, vdd)
 
 
-def figures(rows):
-    """The sweep's main figures; a figure the sweep can't make is None, and its reason is kept."""
+def core_figures(rows):
+    """The core's staircase: small-signal gain, the 12 dBm point and PAE there (None if never reached)."""
     pins, pouts = bench.column(rows, "pin_dbm"), bench.column(rows, "pout_dbm")
-    out = {"gain_db": rows[0]["gain_db"], "pout_max_dbm": max(pouts)}
-    for name, make in (("pin12_dbm", lambda: rf.point_at(pins, pouts)),
-                       ("op1db_dbm", lambda: rf.op1db_dbm(pins, pouts)),
-                       ("pae6_pct", lambda: rf.value_at(pins, bench.column(rows, "pae_pct"), rf.point_at(pins, pouts, 6.0)))):
-        try:
-            out[name] = make()
-        except ValueError:
-            out[name] = None
-    out["pae12_pct"] = None if out["pin12_dbm"] is None else rf.value_at(pins, bench.column(rows, "pae_pct"), out["pin12_dbm"])
-    return out
+    at12 = bench.point_or_none(pins, pouts, "the core")
+    return {"gain_db": rows[0]["gain_db"], "pin_12dbm_dbm": at12,
+            "pae_pct": None if at12 is None else rf.value_at(pins, bench.column(rows, "pae_pct"), at12)}
 
 
 def cell(value, spec, low=None):
@@ -129,11 +122,11 @@ def write_doc(run, fits, sweeps, cores):
     for corner in CORNERS:
         trimmed_code = fits[corner][1]["trimmed_code"]
         for code in range(16):
-            f = figures(sweeps[(corner, code)])
+            f = bench.sweep_figures(sweeps[(corner, code)])
             mark = "*" if code == trimmed_code else ""
-            lines.append(f"| {corner} | {code:04b}{mark} | {cell(f['gain_db'], '{:.2f}', 10)} | {f['pout_max_dbm']:.2f} "
-                         f"| {cell(f['pin12_dbm'], '{:.2f}')} | {cell(f['pae12_pct'], '{:.1f}', 20)} "
-                         f"| {cell(f['op1db_dbm'], '{:.2f}')} | {cell(f['pae6_pct'], '{:.1f}')} |")
+            lines.append(f"| {corner} | {code:04b}{mark} | {cell(f['gain_db'], '{:.2f}', 10)} | {f['pout_10dbm_dbm']:.2f} "
+                         f"| {cell(f.get('pin_12dbm_dbm'), '{:.2f}')} | {cell(f.get('pae_pct'), '{:.1f}', 20)} "
+                         f"| {cell(f.get('op1db_dbm'), '{:.2f}')} | {cell(f.get('pae6_pct'), '{:.1f}')} |")
     lines += ["", "## Model against the extracted core at tt", "",
               "The core's staircase is the large deck at the code shown (build/model-sweeps/core_tt, and the fits'",
               "own runs at the trimmed and far codes). The fit used only the trimmed and the far code; the others",
@@ -142,16 +135,16 @@ def write_doc(run, fits, sweeps, cores):
               "|---|---|---|---|---|---|"]
     tt = fits["tt"][1]
     for code in sorted(cores):
-        core, model_rows = figures(cores[code]), sweeps[("tt", code)]
-        modelled = figures(model_rows)
+        core, model_rows = core_figures(cores[code]), sweeps[("tt", code)]
+        modelled = bench.sweep_figures(model_rows)
         at = None
-        if core["pin12_dbm"] is not None:
+        if core["pin_12dbm_dbm"] is not None:
             pins = bench.column(model_rows, "pin_dbm")
-            at = rf.value_at(pins, bench.column(model_rows, "pout_dbm"), core["pin12_dbm"])
+            at = rf.value_at(pins, bench.column(model_rows, "pout_dbm"), core["pin_12dbm_dbm"])
         used = "yes" if code in (tt["trimmed_code"], tt["far_code"]) else "no"
         lines.append(f"| {code:04b} | {used} | {core['gain_db']:.2f} / {modelled['gain_db']:.2f} "
-                     f"| {cell(core['pin12_dbm'], '{:.2f}')} / {cell(modelled['pin12_dbm'], '{:.2f}')} "
-                     f"| {cell(at, '{:.2f}')} | {cell(core['pae12_pct'], '{:.1f}')} / {cell(modelled['pae12_pct'], '{:.1f}')} |")
+                     f"| {cell(core['pin_12dbm_dbm'], '{:.2f}')} / {cell(modelled.get('pin_12dbm_dbm'), '{:.2f}')} "
+                     f"| {cell(at, '{:.2f}')} | {cell(core['pae_pct'], '{:.1f}')} / {cell(modelled.get('pae_pct'), '{:.1f}')} |")
     (ROOT / "doc/model_sweeps.md").write_text("\n".join(lines) + "\n")
 
 

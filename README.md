@@ -110,7 +110,8 @@ The plots are drawn by `doc/plots.py` (`make plots`) from that run's records.
 `model/aucab_pa.va` is a memoryless Rapp transfer with an expansion term for the adaptive bias and
 a supply-current term, whose gain, saturation and current follow the idle current and the trim
 code (doc/model.md). The model bench fits it at each corner from its own runs of the extracted core
-and compares it at the 12 dBm point: within 0.18 dB at every corner. `model/corners.spice` holds the
+and compares it at the 12 dBm point: within 0.18 dB at every corner (model against extracted, model
+bench of the run above). `model/corners.spice` holds the
 five fitted parameter sets, and `make model-sweeps` runs them at all sixteen codes
 (doc/model_sweeps.md); `doc/model_plot.py` draws the plot below from that run.
 

@@ -2,10 +2,10 @@
 
 Aucab is a 2.45 GHz single-ended CMOS power amplifier hard macro on SKY130 for a low-power radio.
 It delivers 12 dBm into 50 ohm at a PAE of 26.99 % or better over process, a 3.0 to 3.6 V supply
-and -40 to 85 C, on the extracted layout of its core. A thin-oxide common-source device under a
+and -40 to 85 C, on the extracted layout of its core (large bench). A thin-oxide common-source device under a
 thick-oxide common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
 at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
-gain expands by up to 1.4 dB instead of compressing at 12 dBm. A replica of the stage sets the idle
+gain expands by up to 1.4 dB (large bench, extracted) instead of compressing at 12 dBm. A replica of the stage sets the idle
 current from a 10 uA reference, and a 4-bit trim, set once on the tester, holds it within 10 % of
 4 mA. The input and output L-match networks are outside the macro.
 

@@ -299,3 +299,18 @@ not above it (row stress_safe).
     at both codes, and the scaling exponent of p - 1/2 divided zero by zero. Fix: the distance to
     the bound is floored at 1e-6 before the exponent is taken. Run: `signoff sim signoff/aucab.toml
     model --corner ss_cold` on a copy of the project with the fault's patch applied.
+48. **The model bench stopped when the output never reached 12 dBm.** With the cascode's divider
+    tap fault applied, the transistors' output peaked at 2.3 to 8.8 dBm, and the bench exited with
+    an error at the missing 12 dBm point, which signoff counts as a failed run and not as a caught
+    fault. Cause: every figure needed the 12 dBm point. Fix: an output that never reaches 12 dBm is
+    a measured outcome; the figures that need the point are left out with a note, the others
+    (gain, Pout from +3 dBm) are printed, and row model_function on the model's Pout from +3 dBm
+    catches the fault. Run: `signoff sim signoff/aucab.toml model` at tt, ss_cold and ss_hot on a
+    copy of the project with the patch applied.
+49. **The sweep table could print "none" for the wrong reason.** The first table of `make
+    model-sweeps` turned any error of the 12 dBm point, OP1dB or PAE at 6 dBm into "none", so a
+    staircase too coarse around the point would have read as a point never reached. Fix: the
+    sweep and the bench share one function, which leaves a figure out only when the output never
+    reaches its point (or the gain never falls 1 dB) and raises otherwise. Found in a read of the
+    change; the recorded table was unchanged, checked by regenerating it from the same run's
+    records (two last digits differ there, from the records' six significant figures).

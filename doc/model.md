@@ -28,7 +28,8 @@ The expansion term is our addition to the Rapp form. The adaptive bias raises th
 fall. Fitted without it, the model missed the transistors by up to 0.66 dB at the drive steps
 either side of the 12 dBm point (doc/failures.md, entry 44). The supply term is the smooth maximum
 of the idle current and a class-B current that is proportional to the output swing. With the
-knee n free it follows the transistors' supply power within 6 % over the whole sweep.
+knee n free it follows the transistors' supply power within 5.8 % over the whole sweep (model
+bench, figure supply_worst_pct, worst at ff_cold).
 
 ## Pins and parameters
 
