@@ -15,9 +15,13 @@ Vt0 t0 0 {vdd * b0}
 Vt1 t1 0 {vdd * b1}
 Vt2 t2 0 {vdd * b2}
 Vt3 t3 0 {vdd * b3}
+* en high: a level at vdd through the pin's 1 kohm and 1 pF
+Ven ens 0 {vdd}
+Ren ens en 1k
+Cen en 0 1p
 Rsrc src 0 50
 xmin src rfin 0 match_in
-xdut rfin rfout vdd 0 iref t0 t1 t2 t3 aucab
+xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab
 Lchoke feed rfout 1
 Ctest rfout test 1
 Vtest test 0 dc 0 ac 1

@@ -7,8 +7,15 @@
 * code bits, t0 the least significant
 .param b0='code - 2*floor(code/2)' b1='floor(code/2) - 2*floor(code/4)'
 .param b2='floor(code/4) - 2*floor(code/8)' b3='floor(code/8) - 2*floor(code/16)'
-* IREF: 10 uA from the bench into the iref pin
-Iref vdd iref 10u
+* en: high unless a deck sets, after this file, en_fall and en_rise (en falls at en_fall and rises
+* again at en_rise, each a 1 ns edge) or en_start=0 (en low from the start, as for an .sp run)
+.param en_start=1 en_fall=1 en_rise=2
+Ven_level en_level 0 PWL(0 {en_start} {en_fall} {en_start} {en_fall + 1n} 0 {en_rise} 0 {en_rise + 1n} 1)
+* IREF: 10 uA from the bench into the iref pin. With host_iref=1 it follows en as a host's bias
+* block would bring it: off while en is low, ramping up over iref_ramp from en's rise.
+.param host_iref=0 iref_ramp=1u
+Viref_level iref_level 0 PWL(0 {en_start} {en_fall} {en_start} {en_fall + 1n} 0 {en_rise} 0 {en_rise + iref_ramp} 1)
+Biref vdd iref I='10u * (1 - host_iref + host_iref * v(iref_level))'
 * code pins: static levels that follow the supply, each through 1 kohm and a 1 pF line
 Bt0 t0s 0 V='v(vdd) * b0'
 Bt1 t1s 0 V='v(vdd) * b1'
@@ -22,10 +29,15 @@ Ct0 t0 0 1p
 Ct1 t1 0 1p
 Ct2 t2 0 1p
 Ct3 t3 0 1p
+* the enable pin: a level that follows the supply, through 1 kohm and a 1 pF line like the code pins
+Ben ens 0 V='v(vdd) * v(en_level)'
+Ren ens en 1k
+Cen en 0 1p
 * the input network from the 50 ohm source node src to the pin
 xmin src rfin 0 match_in
-* the part
-xdut rfin rfout vdd 0 iref t0 t1 t2 t3 aucab
+* the part, its vdd pin behind a 0 V ammeter (the off bench reads the pin's own current)
+Vvdd_pin vdd vdd_pin 0
+xdut rfin rfout vdd_pin 0 iref t0 t1 t2 t3 en aucab
 * a 0 V ammeter between the drain pin and the output network, for the network's efficiency
 Vsense rfout drain_net 0
 xmout drain_net feed load 0 match_out

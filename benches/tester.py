@@ -2,9 +2,9 @@
 
 The fixture is the tester's socket: RF input terminated in 50 ohm through match_in, RF off; the
 drain feed a supply of its own at the supply voltage, through match_out's choke, so the meter reads
-the drain current alone; IREF from a 10 uA current source; each code pin driven to 0 or vdd through
-1 kohm and a 1 pF line; the supplies ramp up in 1 us. The session holds one circuit, so one mismatch
-draw, for the trim and for the point that follows it (R8).
+the drain current alone; IREF from a 10 uA current source; each code pin driven to 0 or vdd, and
+en to vdd, through 1 kohm and a 1 pF line; the supplies ramp up in 1 us. The session holds one
+circuit, so one mismatch draw, for the trim and for the point that follows it (R8).
 
     tester = SimulatedTester(header, netlist, folder)
     tester.set_conditions(27, 3.3)
@@ -67,12 +67,16 @@ Ct0 t0 0 1p
 Ct1 t1 0 1p
 Ct2 t2 0 1p
 Ct3 t3 0 1p
+* en high: it follows the supply, through 1 kohm and a 1 pF line
+Ben ens 0 V='v(vdd)'
+Ren ens en 1k
+Cen en 0 1p
 * RF off: the 50 ohm source at 0 V, through match_in
 Vrf rfsrc 0 0
 Rsrc rfsrc src 50
 xmin src rfin 0 match_in
 * the part
-xdut rfin rfout vdd 0 iref t0 t1 t2 t3 aucab
+xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab
 * the load: match_out (choke from the feed, L-match) into 50 ohm
 xmout rfout feed load 0 match_out
 Rload load 0 50

@@ -32,6 +32,11 @@ HELD_DBM = (3, 10)
 VCAS_SETTLED_MV = 0.2
 # The drive deck's short staircase (dBm available), around the 12 dBm point.
 DRIVE_STEPS_DBM = tuple(range(-6, 4))
+# The off deck: the off current must move less than this between the two halves of its window (1 %
+# of its row's limit), and a stress may not grow more than OFF_STRESS_GROWTH over the burst's last
+# 100 ns against the 100 ns before them.
+OFF_DRIFT_A = 10e-9
+OFF_STRESS_GROWTH = 0.01
 
 
 class BenchError(RuntimeError):
@@ -217,6 +222,59 @@ def post_large(folder, params, _log, _ctx):
     return figures
 
 
+def post_off(folder, params, _log, ctx):
+    """Off current (the vdd pin and the drain feed, en low, RF off), the stresses with en low under
+    +3 dBm available, the wake from en's rise; the wake with IREF brought up beside en
+    (wake_iref.sp); then |S21| and |S22| with en low (off_sp.sp)."""
+    wave = rawfile.read(folder / "off.raw")
+    time = wave["time"]
+    # the current into the macro: its vdd pin's ammeter, and what the drain feed delivers
+    supply_a = wave["i(vvdd_pin)"] - wave["i(vfeed)"]
+    drain_a = -wave["i(vfeed)"]
+    gate = wave["v(xdut.xcore.g)"]
+    off_from, off_to = params["toff_from"], params["trf"]
+    figures = {"off_current_na": 1e9 * bias.settled_mean(time, supply_a, off_from, off_to, OFF_DRIFT_A),
+               "off_vdd_pin_na": 1e9 * bias.settled_mean(time, wave["i(vvdd_pin)"], off_from, off_to, OFF_DRIFT_A),
+               "off_feed_na": 1e9 * bias.settled_mean(time, drain_a, off_from, off_to, OFF_DRIFT_A),
+               "idle_on_ma": 1e3 * rf.mean_over(time, drain_a, params["ton_from"], params["en_fall"]),
+               "g_off_v": rf.mean_over(time, gate, (off_from + off_to) / 2, off_to),
+               "vcas_off_v": rf.mean_over(time, wave["v(xdut.vcas)"], (off_from + off_to) / 2, off_to)}
+    # the burst: peaks over all of it, edges too; the last 100 ns at full level against the 100 ns before
+    burst_from, full_to = params["trf"], params["trf"] + 10e-9 + params["trf_hold"]
+    m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
+    gate_cs, cs_drain, drain = wave["v(xdut.xcore.xpa.gi)"], wave["v(xdut.xcore.xpa.x)"], wave["v(drain_net)"]
+    stresses = {"cs_vgs": gate_cs, "cs_vgd": gate_cs - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
+                "cg_vgd": wave["v(xdut.xcore.xpa.cg)"] - drain, "cg_vds": drain - cs_drain}
+    burst = (time >= burst_from) & (time <= full_to + 10e-9)
+    last = (time >= full_to - 100e-9) & (time <= full_to)
+    before = (time >= full_to - 200e-9) & (time < full_to - 100e-9)
+    for name, values in stresses.items():
+        if rf.peak_abs(values[last]) > (1 + OFF_STRESS_GROWTH) * rf.peak_abs(values[before]):
+            raise BenchError(f"with en low, {name} still grows at the end of the burst ({rf.peak_abs(values[before]):.4f} "
+                             f"then {rf.peak_abs(values[last]):.4f} V): its peak would be read short")
+        figures[f"off_{name}_peak_v"] = rf.peak_abs(values[burst])
+    # the wake
+    figures["wake_us"] = 1e6 * bias.wake_s(time, drain_a, gate, params["en_rise"])
+    after = time >= params["tstop"] - 0.1 * (params["tstop"] - params["en_rise"])
+    figures |= {"idle_wake_ma": 1e3 * float(drain_a[after].mean()), "g_wake_v": float(gate[after].mean())}
+    # the same wake with IREF off while en is low and ramping up beside it (printed, no row)
+    deck = folder / "wake_iref.sp"
+    text = compose("wake_iref", ctx["header"], ctx["cells"], ctx["code"], ctx["vdd"])
+    deck.write_text(text)
+    run_ngspice(deck, folder)
+    ramp = rawfile.read(folder / "wake_iref.raw")
+    figures["wake_iref_us"] = 1e6 * bias.wake_s(ramp["time"], -ramp["i(vfeed)"], ramp["v(xdut.xcore.g)"],
+                                                deck_params(text)["en_rise"])
+    # isolation with en low
+    deck = folder / "off_sp.sp"
+    deck.write_text(compose("off_sp", ctx["header"], ctx["cells"], ctx["code"], ctx["vdd"]))
+    sparams = printed(run_ngspice(deck, folder))
+    names = ("s21_off_db", "s11_off_db", "s22_off_db")
+    if any(name not in sparams for name in names):
+        raise BenchError(f"off_sp printed no {' or '.join(name for name in names if name not in sparams)}")
+    return figures | {name: sparams[name] for name in names}
+
+
 def post_startup(folder, _params, _log, _ctx):
     wave = rawfile.read(folder / "startup.raw")
     return {"settle_us": 1e6 * bias.settle_s(wave["time"], -wave["i(vfeed)"])}
@@ -332,7 +390,8 @@ def post_sp(folder, _params, log, ctx):
                       "k_min_driven": float(k.min()), "delta_max_driven": float(delta.max())}
 
 
-POST = {"function": post_function, "large": post_large, "sp": post_sp, "startup": post_startup, "loop": post_loop}
+POST = {"function": post_function, "large": post_large, "sp": post_sp, "startup": post_startup, "loop": post_loop,
+        "off": post_off}
 
 
 def main():
