@@ -11,10 +11,13 @@ Vt0 t0 0 {vdd * b0}
 Vt1 t1 0 {vdd * b1}
 Vt2 t2 0 {vdd * b2}
 Vt3 t3 0 {vdd * b3}
+Ven ens 0 {vdd}
+Ren ens en 1k
+Cen en 0 1p
 Benv env 0 V='sqrt(8 * 50 * 1e-3 * pwr(10, (time < nsteps * tstep ? -20 + 0.5 * floor(time / tstep) : pcheck) / 10))'
 Brf rfsrc 0 V='v(env) * sin(2 * pi * f0 * time)'
 Rsrc rfsrc rfin 50
-Namp rfin rfout vdd 0 t0 t1 t2 t3 aucab_model
+Namp rfin rfout vdd 0 t0 t1 t2 t3 en aucab_model
 Rload rfout 0 50
 .tran 2p {tstop} 0 4p
 .control

@@ -1,9 +1,9 @@
 // Aucab behavioural model: the amplifier with its two networks, seen from 50 ohm
 `include "disciplines.vams"
 
-module aucab_pa(rfin, rfout, vdd, vss, t0, t1, t2, t3);
-    inout rfin, rfout, vdd, vss, t0, t1, t2, t3;
-    electrical rfin, rfout, vdd, vss, t0, t1, t2, t3;
+module aucab_pa(rfin, rfout, vdd, vss, t0, t1, t2, t3, en);
+    inout rfin, rfout, vdd, vss, t0, t1, t2, t3, en;
+    electrical rfin, rfout, vdd, vss, t0, t1, t2, t3, en;
 
     // ports
     parameter real r0 = 50 from (0:inf);
@@ -29,9 +29,13 @@ module aucab_pa(rfin, rfout, vdd, vss, t0, t1, t2, t3);
     parameter real smooth_exp = 0;
     parameter real knee_exp = 0;
 
-    real code, idle, ratio, g, e, vs, sm, kb, kn, x, u, y, ymag;
+    // en low: leakage and the feedthrough of the off part (off bench, not fitted)
+    parameter real ioff = 6n from [0:inf);         // supply current, A
+    parameter real isolation = 0.05 from [0:inf);  // output per volt of input, V/V (-26 dB)
 
-    // a code pin reads 1 above half the supply; the logistic keeps a supply ramp smooth
+    real code, on, idle, ratio, g, e, vs, sm, kb, kn, x, u, y, ymag;
+
+    // a code pin or en reads 1 above half the supply; the logistic keeps a supply ramp smooth
     analog function real bit;
         input level, supply;
         real level, supply;
@@ -43,6 +47,7 @@ module aucab_pa(rfin, rfout, vdd, vss, t0, t1, t2, t3);
     analog begin
         code = bit(V(t0, vss), V(vdd, vss)) + 2 * bit(V(t1, vss), V(vdd, vss))
              + 4 * bit(V(t2, vss), V(vdd, vss)) + 8 * bit(V(t3, vss), V(vdd, vss));
+        on = bit(V(en, vss), V(vdd, vss));
         idle = idle0 + idlelsb * code;
         ratio = idle / (idle0 + idlelsb * cref);
         g = gain * pow(ratio, gain_exp);
@@ -58,11 +63,11 @@ module aucab_pa(rfin, rfout, vdd, vss, t0, t1, t2, t3);
 
         // expansion, then Rapp saturation; the output is 2y behind r0, so y into a matched load
         u = g * x * (1 + e * x * x);
-        y = u / pow(1 + pow(u * u / (vs * vs), sm), 1 / (2 * sm));
+        y = on * u / pow(1 + pow(u * u / (vs * vs), sm), 1 / (2 * sm)) + (1 - on) * isolation * x;
         I(rfout, vss) <+ (V(rfout, vss) - 2 * y) / r0;
 
         // supply: the larger of the idle current and the class-B current, joined smoothly
         ymag = sqrt(y * y + 1e-12);
-        I(vdd, vss) <+ idle * pow(1 + pow(kb * ymag / idle, kn), 1 / kn);
+        I(vdd, vss) <+ on * idle * pow(1 + pow(kb * ymag / idle, kn), 1 / kn) + (1 - on) * ioff;
     end
 endmodule
