@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {adaptive_bias: two subthreshold stages raise the CS gate's mean with drive (g = vrep at idle)} -2000 -1600 0 0 0.4 0.4 {}
-T {Mpb W 0.42 L 20: gate at vss,
-1.1 to 2 uA for Mpc in 8 um2,
-most of the block's 1.3 to 3.9 uA idle} -1560 -1275 0 0 0.2 0.2 {}
+T {Mpb W 0.42 L 20: gate at enb (0 V when on),
+1.1 to 2 uA for Mpc in 8 um2, most of the
+block's 1.3 to 3.9 uA idle, off with en low} -1560 -1275 0 0 0.2 0.2 {}
 T {Mpc W 1 L 0.5: follower from vrep,
 vc = vrep + 0.85 to 1.13 V (1.79 V tt)
 for Mc's gate; own n-well at vc} -1560 -925 0 0 0.2 0.2 {}
@@ -62,7 +62,18 @@ of g's swing} 1270 -675 0 0 0.2 0.2 {}
 T {Rg W 1.41 L 16.2, 4 k:
 g's only DC path, keeps
 the RF at g off vg1} 1380 -1000 0 0 0.2 0.2 {}
-N -2000 -1400 -1680 -1400 {lab=vdd}
+T {Mip W 2 L 0.5: en's inverter, twice
+Min so that it trips near 1.5 V,
+thick oxide since en swings to vdd} -1990 -1115 0 0 0.2 0.2 {}
+T {Min W 1 L 0.5: enb at vss with
+en high, neither device draws
+current with en at a rail} -1990 -1025 0 0 0.2 0.2 {}
+T {Mgo W 1 L 0.5: holds vg1, and g through
+Rg, at vss once en is low and vrep falls,
+off at en high (pA at vg1's 0.8 V)} 120 -905 0 0 0.2 0.2 {}
+N -2000 -1400 -1860 -1400 {lab=vdd}
+N -1860 -1400 -1680 -1400 {lab=vdd}
+N -1860 -1400 -1860 -1330 {lab=vdd}
 N -1680 -1400 -380 -1400 {lab=vdd}
 N -380 -1400 20 -1400 {lab=vdd}
 N 20 -1400 250 -1400 {lab=vdd}
@@ -142,12 +153,22 @@ N 800 -620 800 -550 {lab=vrep}
 N 1150 -800 1150 -680 {lab=vg1}
 N 1150 -620 1150 500 {lab=vss}
 N 1530 -800 1800 -800 {lab=g}
+N -2000 -1250 -1900 -1250 {lab=en}
+N -1900 -1300 -1900 -1250 {lab=en}
+N -1900 -1250 -1900 -1200 {lab=en}
+N -1860 -1270 -1860 -1250 {lab=enb}
+N -1860 -1250 -1860 -1230 {lab=enb}
+N -1860 -1250 -1720 -1250 {lab=enb}
+N -1860 -1170 -1860 -1140 {lab=vss}
+N 490 -910 490 -1000 {lab=vg1}
+N 490 -1000 570 -1000 {lab=vg1}
+N 490 -850 490 -820 {lab=vss}
 C {devices/iopin.sym} -2000 -150 0 1 {name=p1 lab=g}
 C {devices/iopin.sym} -2000 -900 0 1 {name=p2 lab=vrep}
+C {devices/iopin.sym} -2000 -1250 0 1 {name=p5 lab=en}
 C {devices/iopin.sym} -2000 -1400 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -2000 500 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1700 -1250 0 0 {name=Mpb L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -1720 -1250 0 0 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -1680 -1250 0 1 {name=l2 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1700 -900 0 0 {name=Mpc L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -1680 -840 0 1 {name=l3 lab=vss}
@@ -195,3 +216,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -650 0 0 {name=CB W=15.6 L=15.6 MF=1 mode
 C {sky130_fd_pr/res_high_po.sym} 1500 -800 3 0 {name=Rg W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -780 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1800 -800 0 1 {name=l31 lab=g}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1880 -1300 0 0 {name=Mip L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1860 -1300 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1880 -1200 0 0 {name=Min L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -1860 -1200 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} -1860 -1140 0 1 {name=l34 lab=vss}
+C {devices/lab_wire.sym} -1780 -1250 0 0 {name=l35 lab=enb}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 470 -880 0 0 {name=Mgo L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 450 -880 0 0 {name=l36 lab=enb}
+C {devices/lab_pin.sym} 490 -880 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 490 -820 0 1 {name=l38 lab=vss}

@@ -418,6 +418,14 @@ proc draw_adaptive_bias {outdir} {
     place pfet_g5v0d10v5 Mpb 0 0 w 0.42 l 20 viagt 100
     centre 11.7 44.3
 
+    # shutdown: en's inverter under Mpb, Mgo above RA
+    place nfet_g5v0d10v5 Min 0 0 w 1 l 0.5 viagb 100
+    centre 7.0 21.2
+    place pfet_g5v0d10v5 Mip 0 0 w 2 l 0.5 viagt 100
+    centre 7.0 29.0
+    place nfet_g5v0d10v5 Mgo 0 0 w 1 l 0.5 viagb 100
+    centre 60.6 37.5
+
     # Magic reads each snake 2 to 3.4 um shorter than its segments add up to, and the shortfall jumps with the
     # grid parity of l, so the segment lengths were tuned until the extracted L is the schematic's within 0.03 %.
     place res_high_po_0p35 R1 0 0 w 0.35 l 14.63 snake 1 nx 7 viagb 100
@@ -452,11 +460,7 @@ proc draw_adaptive_bias {outdir} {
         rect via2 [expr {$x + 0.4}] 16.8 [expr {$x + 17.06}] 17.3
     }
 
-    # vss trunks: left (Mpb's gate) and beside stage 1 (Ml, M1, Mc bodies and Ml's source)
-    rect metal3 2.45 16.6 2.75 43.8
-    cut via2 2.6 16.8
-    rect metal1 2.3 43.4 2.9 43.885
-    cut {via1 via2} 2.6 43.6
+    # vss trunk beside stage 1 (Ml, M1, Mc bodies and Ml's source)
     rect metal3 31.35 16.6 31.65 32.235
     cut via2 31.5 16.8
 
@@ -541,6 +545,46 @@ proc draw_adaptive_bias {outdir} {
     cut via2 1.2 45.6
     rect metal3 1.0 45.4 1.4 59.5
     cut via2 1.2 59.0
+
+    # en's inverter: gates en from the port, drains enb, Min's source and ring to the vss rail,
+    # Mip's source and well to Mpb's vdd strap
+    rect metal2 0 24.25 5.5 24.75
+    cut via1 5.3 24.5
+    rect metal1 5.1 24.3 6.77 24.7
+    rect metal1 6.77 21.86 7.23 27.795
+    foreach y {21.2 29.0} {
+        cut via1 6.605 $y 0.26 0.5
+        cut via1 7.395 $y 0.26 0.5
+    }
+    rect metal2 6.475 20.95 6.735 29.25
+    cut via1 7.395 19.735 0.26 0.32
+    rect metal2 7.195 17.0 7.595 21.45
+    cut via1 7.395 31.01 0.26 0.32
+    rect metal2 7.195 28.75 7.595 31.21
+    rect metal2 4.3 30.81 7.595 31.21
+    cut via2 4.5 31.01
+    rect metal3 4.35 30.81 4.65 45.8
+    cut via2 4.5 45.6
+
+    # enb: inverter to Mpb's gate up the left trunk, then east on met4 to Mgo's gate
+    rect metal2 2.4 25.85 6.735 26.25
+    cut via2 2.6 26.05
+    rect metal3 2.45 25.85 2.75 43.8
+    rect metal1 2.3 43.4 2.9 43.885
+    cut {via1 via2} 2.6 43.6
+    cut via3 2.6 40.1
+    rect metal4 2.4 39.9 60.8 40.3
+    rect metal1 60.37 38.16 60.83 40.3
+    cut {via1 via2 via3} 60.6 40.1
+    rect metal3 60.4 39.75 60.8 40.45
+
+    # Mgo: drain west to vg1's met3, source and ring down to the return mirror's vss strap
+    cut via1 60.205 37.5 0.26 0.5
+    rect metal2 57.45 37.3 60.335 37.7
+    cut via2 57.65 37.5
+    cut via1 60.995 37.5 0.26 0.5
+    cut via1 60.995 36.035 0.26 0.32
+    rect metal2 60.795 22.5 61.195 37.75
 
     # resistor bodies to vss, R2's far end to its own ring
     foreach {x y} {36.2 20.66 45.2 19.935 54.0 18.755 59.0 19.605} {
@@ -651,6 +695,7 @@ proc draw_adaptive_bias {outdir} {
     # ports and probed nets
     tag g metal4 45.7 0 46.3 0.6
     tag vrep metal2 0 41.2 0.6 41.7
+    tag en metal2 0 24.25 0.6 24.75
     tag vdd metal2 0 58.0 0.6 60.0
     tag vss metal2 0 16.0 0.6 17.6
     tag a metal2 36.5 21.9 37.1 22.4
@@ -659,6 +704,7 @@ proc draw_adaptive_bias {outdir} {
     tag vg1 metal2 55.0 42.3 55.6 42.8
     tag dp metal2 40.0 52.45 40.6 52.95
     tag vc metal1 17.0 38.16 17.6 38.39
+    tag enb metal3 2.45 33.0 2.75 33.6
 
     select top cell
     gds write $outdir/adaptive_bias.gds

@@ -7,7 +7,8 @@
 * vrep: the CS gate voltage for 4 mA at a drain of 0.6 V, found at the corner by the DC sweep below,
 * behind 2 kohm (a stand-in for the replica's follower). RF: 50 ohm source, 10 pF coupling into g.
 * Drive: EMF steps of 0, 0.1, 0.3, 0.5, 0.7, 1.0, 1.2 V (x emf_per_v, about that peak at g), 600 ns each,
-* then 0, 0.7, 0 for the settling times. Prints name = value; amplitudes in V, rises in mV.
+* then 0, 0.7, 0 for the settling times, with en tied to vdd (block on). Prints name = value; amplitudes
+* in V, rises in mV.
 .include header.spice
 .include adaptive_bias.spice
 .param emf_per_v=1.1 tstep=600n
@@ -33,7 +34,7 @@ Brf e 0 V=v(amp)*sin(2*3.14159265*2.45e9*time)
 Rs e rf 50
 Cc rf g 10p
 Vgm g gb 0
-X1 gb vrep vdd 0 adaptive_bias
+X1 gb vrep vdd vdd 0 adaptive_bias
 * probes (bench only): g's mean through three buffered 1 ns RC sections; power into the block at g;
 * M1's terminal differences
 E1 p0 0 g 0 1

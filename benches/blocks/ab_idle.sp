@@ -6,6 +6,7 @@
 *   printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > RUN/.spiceinit
 *   cp benches/blocks/ab_idle.sp RUN/ && cd RUN && ngspice -b ab_idle.sp
 * vrep: the CS gate voltage for 4 mA at a 0.6 V drain at this corner, behind 2 kohm.
+* en is tied to vdd, so the block is on.
 .include header.spice
 .include adaptive_bias.spice
 
@@ -24,7 +25,7 @@ Vrf e 0 dc 0 ac 1
 Rs e rf 50
 Cc rf g 10p
 Vgm g gb 0
-X1 gb vrep vdd 0 adaptive_bias
+X1 gb vrep vdd vdd 0 adaptive_bias
 .save v(g) v(vrep) i(Vdd) i(Vrep) i(Vgm) v(gt) i(Vdt)
 
 .control
