@@ -21,7 +21,11 @@ T {unit resistors in series: 1, 2, 4 and 8 R
 for 8, 4, 2 and 1 fingers} 1200 300 0 0 0.25 0.25 {}
 T {S3-S0 W 1 L 0.5: switches in the drains,
 out of the ratio; thick oxide for 3.6 V gate levels} 580 -260 0 0 0.25 0.25 {}
-N 320 -300 1240 -300 {lab=ibias}
+T {Sen W 4 L 0.5: cuts the output with en low while
+IREF still flows in Md, so the wake is quick;
+on, it drops 0.05 V (tt) to 0.15 V (ss) at 30 uA;
+thick oxide for en} 1440 -430 0 0 0.25 0.25 {}
+N 320 -300 1320 -300 {lab=ib}
 N -60 -200 120 -200 {lab=iref}
 N 120 -200 120 -60 {lab=iref}
 N 120 -60 120 -30 {lab=iref}
@@ -32,19 +36,23 @@ N 480 0 480 -60 {lab=iref}
 N 680 0 680 -60 {lab=iref}
 N 880 0 880 -60 {lab=iref}
 N 1080 0 1080 -60 {lab=iref}
-N 320 -30 320 -300 {lab=ibias}
-N 520 -180 520 -300 {lab=ibias}
+N 320 -30 320 -300 {lab=ib}
+N 520 -180 520 -300 {lab=ib}
 N 520 -120 520 -30 {}
 N 420 -150 480 -150 {}
-N 720 -180 720 -300 {lab=ibias}
+N 720 -180 720 -300 {lab=ib}
 N 720 -120 720 -30 {}
 N 620 -150 680 -150 {}
-N 920 -180 920 -300 {lab=ibias}
+N 920 -180 920 -300 {lab=ib}
 N 920 -120 920 -30 {}
 N 820 -150 880 -150 {}
-N 1120 -180 1120 -300 {lab=ibias}
+N 1120 -180 1120 -300 {lab=ib}
 N 1120 -120 1120 -30 {}
 N 1020 -150 1080 -150 {}
+N 1200 -390 1280 -390 {lab=en}
+N 1320 -360 1320 -300 {lab=ib}
+N 1320 -420 1320 -460 {lab=ibias}
+N 1320 -460 1400 -460 {lab=ibias}
 N 120 30 120 60 {}
 N 320 30 320 60 {}
 N 520 30 520 60 {}
@@ -76,10 +84,11 @@ C {devices/iopin.sym} 1020 -150 2 0 {name=p2 lab=t0}
 C {devices/iopin.sym} 820 -150 2 0 {name=p3 lab=t1}
 C {devices/iopin.sym} 620 -150 2 0 {name=p4 lab=t2}
 C {devices/iopin.sym} 420 -150 2 0 {name=p5 lab=t3}
-C {devices/iopin.sym} 1240 -300 0 0 {name=p6 lab=ibias}
-C {devices/iopin.sym} 1240 -380 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} 1240 760 0 0 {name=p8 lab=vss}
-T {vdd: no device here, kept for the macro pin order} 1280 -395 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 1200 -390 2 0 {name=p6 lab=en}
+C {devices/iopin.sym} 1400 -460 0 0 {name=p7 lab=ibias}
+C {devices/iopin.sym} 1400 -540 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} 1240 760 0 0 {name=p9 lab=vss}
+T {vdd: no device here, kept for the macro pin order} 1440 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=Md L=4 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=Mk L=4 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=M3 L=4 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -100,6 +109,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -150 0 0 {name=S1 L=0.5 W=1 nf=1 mult=1 
 C {devices/lab_pin.sym} 920 -150 0 1 {name=lb9 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -150 0 0 {name=S0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -150 0 1 {name=lb10 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -390 0 0 {name=Sen L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -390 0 1 {name=lb29 lab=vss}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=lb30 lab=ib}
 C {sky130_fd_pr/res_high_po.sym} 120 90 0 0 {name=Rd W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 90 0 0 {name=lb11 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 320 90 0 0 {name=Rk1 W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}

@@ -4,29 +4,32 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -67.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -92 0 0 0.2 0.2 {}
-P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
-B 5 147.5 -72.5 152.5 -67.5 {name=iref dir=inout}
-L 7 130 -70 150 -70 {}
-T {iref} 125 -74 0 1 0.2 0.2 {}
-B 5 147.5 -52.5 152.5 -47.5 {name=t0 dir=inout}
-L 7 130 -50 150 -50 {}
-T {t0} 125 -54 0 1 0.2 0.2 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=t1 dir=inout}
-L 7 130 -30 150 -30 {}
-T {t1} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=t2 dir=inout}
-L 7 130 -10 150 -10 {}
-T {t2} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=t3 dir=inout}
-L 7 130 10 150 10 {}
-T {t3} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=ibias dir=inout}
-L 7 130 30 150 30 {}
-T {ibias} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=vdd dir=inout}
-L 7 130 50 150 50 {}
-T {vdd} 125 46 0 1 0.2 0.2 {}
-B 5 147.5 67.5 152.5 72.5 {name=vss dir=inout}
-L 7 130 70 150 70 {}
-T {vss} 125 66 0 1 0.2 0.2 {}
+T {@name} 135 -102 0 0 0.2 0.2 {}
+P 4 5 130 -90 -130 -90 -130 90 130 90 130 -90 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=iref dir=inout}
+L 7 130 -80 150 -80 {}
+T {iref} 125 -84 0 1 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=t0 dir=inout}
+L 7 130 -60 150 -60 {}
+T {t0} 125 -64 0 1 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=t1 dir=inout}
+L 7 130 -40 150 -40 {}
+T {t1} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=t2 dir=inout}
+L 7 130 -20 150 -20 {}
+T {t2} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=t3 dir=inout}
+L 7 130 0 150 0 {}
+T {t3} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=en dir=inout}
+L 7 130 20 150 20 {}
+T {en} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=ibias dir=inout}
+L 7 130 40 150 40 {}
+T {ibias} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=vdd dir=inout}
+L 7 130 60 150 60 {}
+T {vdd} 125 56 0 1 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=vss dir=inout}
+L 7 130 80 150 80 {}
+T {vss} 125 76 0 1 0.2 0.2 {}
