@@ -4,10 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {cascode_divider: vcas = 8/13 vdd, stiff under drive} -160 -120 0 0 0.4 0.4 {}
+T {cascode_divider: vcas = 8/13 vdd, stiff under drive, near vss with en low} -160 -320 0 0 0.4 0.4 {}
+T {Mip W 2, Min W 1, L 0.5: enb for the header,
+thick oxide for en at vdd levels} -720 -160 0 0 0.25 0.25 {}
+T {Mhd W 100 nf 10 L 0.5: header, the string carries nothing
+with en low and the lower leg pulls vcas to vss.
+54 to 95 ohm on over the corners: vcas sits 6 to 10 mV
+under 8/13 vdd (a W 20 header lost 41 mV at tt)} 140 -140 0 0 0.25 0.25 {}
 T {R1-R13: W 5.73 L 23.6, 1.41 kohm each, all alike
 so that the ratio holds at every corner} -400 60 0 0 0.25 0.25 {}
-T {18.4 kohm in all: 180 uA and 0.59 mW at tt;
+T {18.4 kohm from vdd with the header on: 180 uA and 0.59 mW at tt;
 4.3 kohm seen from vcas (42 kohm before R22)} -400 120 0 0 0.25 0.25 {}
 T {R1-R5 upper leg, 5 units} -400 250 0 0 0.25 0.25 {}
 T {vcas = 0.615 vdd: the CS drain keeps 0.33 V at the 50 mA peak at ss_cold,
@@ -18,7 +24,16 @@ RF ground. Under drive the CG's gate charge pulls vcas down 12 to
 24 mV when +10 dBm starts, and it settles with tau 46 ns (ff_hot)
 to 77 ns (ss_hot); a Cb here would double tau (hold runs, schematic)} 420 520 0 0 0.25 0.25 {}
 T {Cw_vcas 50f: route to both CG gates (estimate)} 420 620 0 0 0.25 0.25 {}
-N 0 0 0 50 {lab=vdd}
+N 0 -220 0 -120 {lab=vdd}
+N -200 -170 0 -170 {lab=vdd}
+N -320 -90 -240 -90 {lab=en}
+N -240 -140 -240 -40 {lab=en}
+N -200 -110 -200 -70 {lab=enb}
+N -200 -90 -40 -90 {lab=enb}
+N -200 -10 -200 20 {lab=vss}
+N -200 20 -60 20 {lab=vss}
+N 0 -60 0 20 {lab=top}
+N 0 20 0 50 {lab=top}
 N 0 110 0 130 {lab=t1}
 N 0 190 0 210 {lab=t2}
 N 0 270 0 290 {lab=t3}
@@ -49,13 +64,22 @@ N -20 800 -60 800 {lab=vss}
 N -20 880 -60 880 {lab=vss}
 N -20 960 -60 960 {lab=vss}
 N -20 1040 -60 1040 {lab=vss}
-N -60 80 -60 1120 {lab=vss}
+N -60 20 -60 1120 {lab=vss}
 N -60 1120 0 1120 {lab=vss}
-C {devices/iopin.sym} 0 0 3 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 440 440 0 0 {name=p2 lab=vcas}
-C {devices/iopin.sym} 0 1160 1 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -320 -90 2 0 {name=p1 lab=en}
+C {devices/iopin.sym} 0 -220 3 0 {name=p2 lab=vdd}
+C {devices/iopin.sym} 440 440 0 0 {name=p3 lab=vcas}
+C {devices/iopin.sym} 0 1160 1 0 {name=p4 lab=vss}
 N 0 1120 0 1160 {lab=vss}
 N 360 440 440 440 {lab=vcas}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -220 -140 0 0 {name=Mip L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -140 0 1 {name=l1 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 -40 0 0 {name=Min L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -40 0 1 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -90 0 0 {name=Mhd L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -90 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -40 -90 0 0 {name=l4 lab=enb}
+C {devices/lab_pin.sym} 0 20 0 1 {name=l5 lab=top}
 C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=R1 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=R2 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R3 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}

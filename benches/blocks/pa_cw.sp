@@ -11,7 +11,7 @@
 .param vg=0.797 rise=0 pin_dbm=0
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}
-Xdiv vdd vcas 0 cascode_divider
+Xdiv vdd vdd vcas 0 cascode_divider
 Vb vb 0 {vg+rise}
 Rb vb g 4k
 Vsrc e 0 sin(0 {sqrt(8*50*1e-3*pow(10, pin_dbm/10))} 2.45e9 0 0 0)

@@ -13,7 +13,7 @@
 .include ../../netlists/match_out.spice
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}
-Xdiv vdd vcas 0 cascode_divider
+Xdiv vdd vdd vcas 0 cascode_divider
 Vb vb 0 pwl(0 0.6 3u 1.05)
 Rb vb g 4k
 Ig 0 g dc 0 ac 0

@@ -9,7 +9,7 @@
 .param vg=0.797
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}
-Xdiv vdd vcas 0 cascode_divider
+Xdiv vdd vdd vcas 0 cascode_divider
 Vb vb 0 {vg}
 Rb vb g 4k
 V1 src 0 dc 0 ac 1 portnum 1 z0 50
