@@ -279,7 +279,7 @@ def cw_deck(bench, corner, pin_dbm, vg, kvcas, nets_file, name, divider=False, s
     emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (pin_dbm / 10))
     step = T0 / SAMPLES
     start = T_STOP - (PERIODS + 1) * T0
-    vcas = ("Vdd vdd 0 {vdd}\nXdiv vdd vcas 0 cascode_divider" if divider
+    vcas = ("Vdd vdd 0 {vdd}\nXdiv vdd vdd vcas 0 cascode_divider" if divider
             else f"Vcas vcas 0 {{{kvcas}*vdd}}")
     idd = " i(vdd)" if divider else ""
     return f"""* CW at {pin_dbm} dBm available, {corner}
