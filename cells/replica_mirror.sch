@@ -48,6 +48,17 @@ T {Mnf W 25 nf 5 L 1
 T {Riso W 1.41 L 1, about 0.5 kohm
 PM above 50 deg for 1 to 100 pF on vrep
 5 mV lost at 10 uA pushed in} 1640 250 0 0 0.2 0.2 {}
+T {Mpu W 1 L 0.5
+en low pulls pg to vdd, p mirror off
+while ibias floats (ladder cut)} -300 -185 0 0 0.2 0.2 {}
+T {Mip W 2 L 0.5
+enb for Mfo, thick oxide
+p twice n for a trip near vdd/2} -140 35 0 0 0.2 0.2 {}
+T {Min W 1 L 0.5
+thick oxide, en swings to vdd} -140 160 0 0 0.2 0.2 {}
+T {Mfo W 1 L 0.5
+en low holds fg at vss, Mf off
+vrep left to the adaptive bias pull-down} 590 165 0 0 0.2 0.2 {}
 N -600 -500 -550 -500 {lab=vdd}
 N -550 -500 -520 -500 {lab=vdd}
 N -520 -500 20 -500 {lab=vdd}
@@ -109,7 +120,8 @@ N 480 350 440 350 {lab=vri}
 N 1020 -150 1020 -130 {lab=top}
 N 980 -100 960 -100 {lab=ibias}
 N 1020 -100 1100 -100 {lab=vdd}
-N 1020 -70 1020 100 {lab=fg}
+N 1020 -70 1020 70 {lab=fg}
+N 1020 70 1020 100 {lab=fg}
 N 1020 100 1020 320 {lab=fg}
 N 960 300 960 350 {lab=nb}
 N 960 350 980 350 {lab=nb}
@@ -133,9 +145,30 @@ N 1550 350 1550 500 {lab=vss}
 N 1520 200 1670 200 {lab=vri}
 N 1730 200 1800 200 {lab=vrep}
 N 1700 220 1700 240 {lab=vss}
+N -440 130 -320 130 {lab=en}
+N -320 80 -320 130 {lab=en}
+N -320 130 -320 180 {lab=en}
+N -320 -290 -320 80 {lab=en}
+N -320 -290 -260 -290 {lab=en}
+N -280 50 -280 30 {lab=vdd}
+N -280 80 -200 80 {lab=vdd}
+N -280 110 -280 130 {lab=enb}
+N -280 130 -280 150 {lab=enb}
+N -280 180 -200 180 {lab=vss}
+N -280 210 -280 230 {lab=vss}
+N -220 -320 -220 -340 {lab=vdd}
+N -220 -290 -160 -290 {lab=vdd}
+N -220 -260 -220 -200 {lab=pg}
+N -220 -200 -120 -200 {lab=pg}
+N -280 130 820 130 {lab=enb}
+N 860 100 860 70 {lab=fg}
+N 860 70 1020 70 {lab=fg}
+N 860 130 940 130 {lab=vss}
+N 860 160 860 180 {lab=vss}
 C {devices/iopin.sym} -100 -60 0 1 {name=p1 lab=ibias}
 C {devices/iopin.sym} 400 -50 0 1 {name=p2 lab=vcas}
 C {devices/iopin.sym} 1800 200 0 0 {name=p3 lab=vrep}
+C {devices/iopin.sym} -440 130 0 1 {name=p6 lab=en}
 C {devices/iopin.sym} -600 -500 0 1 {name=p4 lab=vdd}
 C {devices/iopin.sym} -600 500 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -400 0 1 {name=Mpn L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -152,6 +185,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 170 0 0 {name=Cc W=24.92 L=24.92 MF=4 mod
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 100 0 0 {name=Mf L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 350 0 0 {name=Mnf L=1 W=25 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1700 200 3 0 {name=Riso W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -240 -290 0 0 {name=Mpu L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 80 0 0 {name=Mip L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 180 0 0 {name=Min L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 130 0 0 {name=Mfo L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -250 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 80 -250 0 1 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l3 lab=vss}
@@ -162,6 +199,14 @@ C {devices/lab_pin.sym} 1100 -100 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 1250 230 0 1 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 1600 100 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 1700 240 0 1 {name=l10 lab=vss}
+C {devices/lab_pin.sym} -220 -340 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} -160 -290 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} -280 30 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} -200 80 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} -200 180 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} -280 230 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 940 130 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 860 180 0 1 {name=l25 lab=vss}
 C {devices/lab_wire.sym} 20 -330 3 0 {name=l11 lab=pc}
 C {devices/lab_wire.sym} 260 -200 0 0 {name=l12 lab=pg}
 C {devices/lab_wire.sym} 770 -150 0 0 {name=l13 lab=top}
@@ -169,3 +214,4 @@ C {devices/lab_wire.sym} 520 150 3 0 {name=l14 lab=rcs_d}
 C {devices/lab_wire.sym} 1150 100 0 0 {name=l15 lab=fg}
 C {devices/lab_wire.sym} 200 300 0 0 {name=l16 lab=nb}
 C {devices/lab_wire.sym} 1600 200 0 0 {name=l17 lab=vri}
+C {devices/lab_wire.sym} 300 130 0 0 {name=l26 lab=enb}

@@ -4,20 +4,23 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -81 -6 0 0 0.3 0.3 {}
-T {@name} 135 -62 0 0 0.2 0.2 {}
-P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=ibias dir=inout}
-L 7 130 -40 150 -40 {}
-T {ibias} 125 -44 0 1 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=vcas dir=inout}
-L 7 130 -20 150 -20 {}
-T {vcas} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=vrep dir=inout}
-L 7 130 0 150 0 {}
-T {vrep} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=vdd dir=inout}
-L 7 130 20 150 20 {}
-T {vdd} 125 16 0 1 0.2 0.2 {}
-B 5 147.5 37.5 152.5 42.5 {name=vss dir=inout}
-L 7 130 40 150 40 {}
-T {vss} 125 36 0 1 0.2 0.2 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=ibias dir=inout}
+L 7 130 -50 150 -50 {}
+T {ibias} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=vcas dir=inout}
+L 7 130 -30 150 -30 {}
+T {vcas} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=vrep dir=inout}
+L 7 130 -10 150 -10 {}
+T {vrep} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=en dir=inout}
+L 7 130 10 150 10 {}
+T {en} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=vdd dir=inout}
+L 7 130 30 150 30 {}
+T {vdd} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=vss dir=inout}
+L 7 130 50 150 50 {}
+T {vss} 125 46 0 1 0.2 0.2 {}
