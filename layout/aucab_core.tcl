@@ -698,6 +698,13 @@ proc draw_replica_mirror {outdir} {
     # Cc: 2 x 2 units; the generator puts the array's centre 0.6 um below and left of the box
     place cap_mim_m3_1 Cc 83.98 30.8 w 24.92 l 24.92 nx 2 ny 2
 
+    # shutdown: the en inverter and Mpu in one row on a shared gate line, Mfo beside fg's riser
+    set enable {l 0.5 nf 1 topc 0 viagt 100}
+    place nfet_g5v0d10v5 Min 6.0 50.0 w 1 {*}$enable
+    place pfet_g5v0d10v5 Mip 11.0 50.0 w 2 {*}$enable
+    place pfet_g5v0d10v5 Mpu 17.0 50.0 w 1 {*}$enable
+    place nfet_g5v0d10v5 Mfo 49.5 27.0 w 1 l 0.5 nf 1 botc 0 viagb 100
+
     # supply rails
     rect metal2 -0.5 74.05 111.0 75.55
     rect metal2 -0.5  0.80 111.0  3.00
@@ -864,18 +871,65 @@ proc draw_replica_mirror {outdir} {
     rect metal4 60.0 55.4 62.0 57.2
     rect metal4 90.0 55.4 92.0 57.2
 
+    # en: port on the left edge, gate line under Min, Mip and Mpu
+    rect metal2 -0.5 50.35 5.5 51.05
+    rect metal1  4.5 50.35 5.5 51.05
+    rect via1    4.65 50.45 5.35 50.95
+    rect metal1  4.5 50.575 18.295 50.81
+
+    # enb: Min and Mip drains, down beside the inverter and across to Mfo's gate
+    rect metal2  7.2 51.0 11.93 51.95
+    strips [middle Min] 1 0.79 1 51.1 51.85
+    strips [middle Mip] 1 0.79 0 51.1 51.85
+    rect via2    9.3 51.1 9.9 51.85
+    rect metal3  9.2 30.35 10.0 51.95
+    rect via2    9.3 30.45 9.9 30.85
+    rect metal2  9.2 30.35 50.9 30.95
+    rect metal1 50.335 28.815 50.795 30.95
+    rect via1   50.4 30.45 50.75 30.85
+
+    # Min source and ring to vss, on a riser of its own from the bottom rail
+    rect metal1  6.555 51.9 6.785 52.6
+    rect metal1  6.025 52.505 7.0 53.3
+    rect via1    6.15 52.75 6.85 53.15
+    rect metal2  3.9 52.65 7.0 53.3
+    rect via2    4.1 52.75 4.7 53.2
+    rect metal3  4.0 1.0 4.8 53.3
+    rect via2    4.1 1.1 4.7 2.7
+
+    # Mip and Mpu sources and rings to vdd, onto the vdd riser of Mf's drain
+    rect metal1 12.345 52.9 12.575 53.6
+    rect metal1 17.555 51.9 17.785 52.6
+    rect metal1 17.025 52.555 17.9 53.6
+    rect metal1 11.025 53.555 23.9 54.1
+    stack {via1 via2} 23.1 53.65 23.7 54.0
+
+    # Mpu drain up to the pg strap
+    strips [middle Mpu] 1 0.79 1 51.1 51.85
+    rect metal2 18.25 51.0 18.67 57.0
+
+    # Mfo: drain onto fg's riser, source and ring down to the vss rail
+    strips [middle Mfo] 1 0.79 0 27.75 28.55
+    rect metal2 46.6 27.7 50.4 28.6
+    rect via2   46.7 27.8 47.3 28.5
+    rect metal1 50.845 26.9 51.075 27.75
+    rect metal1 50.2 1.0 51.0 27.1
+    rect via1   50.3 1.1 50.9 2.7
+
     # ports and probed nets
     tag vdd metal2 55.0 74.8 55.0 74.8
     tag vss metal2 55.0 1.9 55.0 1.9
     tag ibias metal2 -0.2 4.7 -0.2 4.7
     tag vcas metal2 -0.2 24.0 -0.2 24.0
     tag vrep metal3 39.3 -0.2 39.3 -0.2
+    tag en metal2 -0.2 50.7 -0.2 50.7
     tag top metal2 30.0 66.5 30.0 66.5
     tag pg metal2 20.0 57.4 20.0 57.4
     tag nb metal2 1.9 62.75 1.9 62.75
     tag fg metal2 30.0 11.0 30.0 11.0
     tag vri metal2 25.5 7.5 25.5 7.5
     tag rcs_d metal2 31.0 6.0 31.0 6.0
+    tag enb metal2 30.0 30.65 30.0 30.65
 
     gds write $outdir/replica_mirror.gds
 }
