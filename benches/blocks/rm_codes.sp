@@ -31,8 +31,8 @@ Rt0 t0s t0 1k
 Rt1 t1s t1 1k
 Rt2 t2s t2 1k
 Rt3 t3s t3 1k
-Xtl iref t0 t1 t2 t3 ibias vdd 0 trim_ladder
-Xrm ibias vcas vrep vdd 0 replica_mirror
+Xtl iref t0 t1 t2 t3 vdd ibias vdd 0 trim_ladder
+Xrm ibias vcas vrep vdd vdd 0 replica_mirror
 Xg vrep vcas dfeed 0 gain_standin
 .subckt gain_standin vrep vcas d vss
 * CS nfet_01v8 W 240 nf 80 L 0.15 under CG nfet_g5v0d10v5 W 400 nf 80 L 0.5; gate through Rg from vrep

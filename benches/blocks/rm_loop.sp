@@ -3,7 +3,7 @@
 * signal at fg, and the loop gain is T = -v(fgd)/v(fg). DC supplies at vsup (code from .param code).
 * Preparation: as in rm_codes.sp (RUN/header.spice, RUN/rm_cells.spice), plus the loop-break copy
 *   sed -n '/^\.subckt replica_mirror /,/^\.ends/p' RUN/rm_cells.spice > RUN/rm_lb.tmp
-*   sed 's/^\.subckt replica_mirror .*/.subckt replica_mirror_lb ibias vcas vrep vdd vss fgd fg/; / fg /s/ fg / fgd /g; s/^XMf vdd fgd /XMf vdd fg /' RUN/rm_lb.tmp > RUN/rm_cells_lb.spice
+*   sed 's/^\.subckt replica_mirror .*/.subckt replica_mirror_lb ibias vcas vrep en vdd vss fgd fg/; / fg /s/ fg / fgd /g; s/^XMf vdd fgd /XMf vdd fg /' RUN/rm_lb.tmp > RUN/rm_cells_lb.spice
 * replica_mirror_lb is replica_mirror with the gate of XMf on its own port fg and the fold node (drains of XMfd and
 * XMns, top plate of XCc) renamed fgd. Optional load straight on vrep: rxv in series with cxv (robustness check).
 .include header.spice
@@ -23,8 +23,8 @@ Rt0 t0s t0 1k
 Rt1 t1s t1 1k
 Rt2 t2s t2 1k
 Rt3 t3s t3 1k
-Xtl iref t0 t1 t2 t3 ibias vdd 0 trim_ladder
-Xrm ibias vcas vrep vdd 0 fgd fg replica_mirror_lb
+Xtl iref t0 t1 t2 t3 vdd ibias vdd 0 trim_ladder
+Xrm ibias vcas vrep vdd vdd 0 fgd fg replica_mirror_lb
 Lbrk fgd fg 1G
 Cbrk fg inj 1
 Vinj inj 0 dc 0 ac 1
