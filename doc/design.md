@@ -5,6 +5,22 @@ page says how each block was built and where, and why, the design differs from t
 figure names its run and whether it comes from the schematic or from the extracted layout of the
 drawn core (pa_stage, adaptive_bias and replica_mirror; doc/layout.md).
 
+## Blocks
+
+| block | ports | job |
+|---|---|---|
+| pa_stage | in g d vcas vss | Cin to the gate g, CS nfet_01v8 under CG g5v0d10v5, Rf-Cf, gate clamp, the cascode's own bypass Cvb behind Rv |
+| adaptive_bias | g vrep en vdd vss | two subthreshold stages that raise g's mean with drive; with en low, g held at vss |
+| replica_mirror | ibias vcas vrep en vdd vss | a tenth of the CS-CG stack closed through a follower: sets vrep for the trimmed idle; off with en low |
+| trim_ladder | iref t0 t1 t2 t3 en ibias vdd vss | ibias = IREF (16 + code) / 8; the output cut with en low |
+| cascode_divider | en vdd vcas vss | vcas = 8/13 vdd from 13 res_high_po units behind a pMOS header; vcas at vss with en low |
+| aucab_core (SPICE) | in d vcas ibias en vdd vss | the three drawn leaves |
+| aucab (SPICE, the macro) | rfin rfout vdd vss iref t0 t1 t2 t3 en | the core, the ladder and the divider |
+
+**Departure:** the plan's port lists gain `en`, placed before vdd in every leaf that the enable
+path reaches (after the code pins in trim_ladder, and first in cascode_divider, whose only input it
+is). pa_stage keeps its ports: the bias around it takes both of its gates to vss.
+
 ## pa_stage
 
 - CS nfet_01v8 W 240 nf 80 L 0.15 (80 unit fingers of 3 um; the replica is a tenth of it). Idle
@@ -138,6 +154,49 @@ Millimeter-Wave Power Amplifiers in 22-nm CMOS FD-SOI with Fixed and Adaptive Bi
 - The untrimmed current spreads only 3.86 to 3.93 mA over the five corners and 2.8 to 3.6 %
   sigma/mean from mismatch at tt (idle bench, extracted core), so the range is far wider than
   needed; it was kept as the plan asks.
+
+## Shutdown (en)
+
+en is a static pin like the code pins, high for on. Each leaf that en reaches has its own
+thick-oxide inverter where it needs the low-active level, so no logic sits between the leaves and
+every gate that sees en's 0 to 3.6 V is a g5v0d10v5 device. With en low:
+
+- trim_ladder's output stops. Sen (W 4 L 0.5) sits in series with the ladder's output, so the
+  replica's mirror is fed nothing. IREF still flows into the diode Md and on to vss, which keeps
+  the reference's gate charged for a quick wake. The host's 10 uA into iref is the only current
+  left, and it returns to vss, not to vdd.
+- replica_mirror's p-mirror is off. Mpu pulls the gate bus pg to vdd, since ibias now floats, and
+  Mfo holds the follower's gate fg at vss, so the follower cannot drive vrep.
+- adaptive_bias stops. Mpb, whose gate was tied to vss, now takes the inverted enable, which
+  removes the 1 to 2 uA that fed the follower for Mc's gate. Mgo pulls vg1 to vss, so g goes to vss
+  through Rg (4 kohm) and vrep through RA. Everything else in the block had its bias from vrep.
+- cascode_divider's pMOS header Mhd opens, so the string carries nothing, and its lower leg
+  (8 units, 11.3 kohm) takes vcas to vss. Mhd is W 100 so that its 54 to 95 ohm on-resistance
+  leaves vcas 6 to 10 mV under 8/13 of vdd (a W 20 header lost 41 mV at tt; doc/failures.md,
+  entry 62).
+
+With both gates at vss the gain stage is a stack of two off devices. The CS drain x sits at -0.12
+to +0.18 V from 8 to 10 us after en falls (off bench, extracted; at the cold corners it is still
+creeping back from below vss, where the falling gates pushed it). Above vss it takes the cascode's
+gate below its source, which cuts the cascode's leakage: alone, with its source at vss, the cascode
+leaks 102 nA at ff_hot and 3.6 V (a run of the device by itself), while the drain feed delivers
+2.5 nA in the off bench at the same corner.
+
+The wake is set by the replica's follower loop and g's charge through Rg, not by the reference:
+0.31 to 0.46 us from en's rise to the drain idle within 5 % and g within 5 mV (off bench, extracted
+core, every corner). When the host brings IREF up beside en over 1 us, the wake takes 1.01 to 1.08
+us, about the ramp itself (the same bench's second deck, wake_iref_us).
+
+Under +3 dBm available with en low, g swings about its held 0 V mean, and the clamp and the off
+CS device's lower gate capacitance keep the swing near 1 V: the CS device sees at most 1.00 V from
+gate to source or drain, M1 at most 1.14 V and the cascode 3.64 V from gate to drain (off bench,
+extracted, every corner). M1's source and drain float with en low, and the burst pumps charge
+between them, so its |Vgs| grows over the first few hundred nanoseconds. The bench holds the burst
+800 ns and refuses a stress that still grows over the last 100 ns (doc/failures.md, entry 63).
+
+|S21| with en low is -23.4 to -26.8 dB at 2.45 GHz, about 37 dB under the gain, and |S22| -2.5 to
+-3.2 dB: the off part reflects most of what reaches rfout through match_out (off bench, off_sp
+deck, extracted).
 
 ## The trim procedure (aucab/trim.py)
 

@@ -413,3 +413,23 @@ not above it (row stress_safe).
     slow corner needs more drive. Fix: that point joined the crossings and has its own row
     (pae_ss_hot_3v6, 24.29 % in the release run), and the README and datasheet quote the worst over
     every run with its run.
+
+## The shutdown mode
+
+62. **A small header moved vcas.** The divider's first pMOS header (pfet_g5v0d10v5 W 20 nf 4)
+    dropped about 67 mV at 180 uA, which left vcas 41 mV under 8/13 of vdd at tt and took it from
+    the ratio that the vcas sweep chose. Cause: its on-resistance, about 380 ohm, is 2 % of the
+    18.4 kohm string. Fix: W 100 nf 10, 54 to 95 ohm over the corners, which leaves vcas 6.2 to
+    10.1 mV low (ff_hot the most, where the string's current is largest). Runs: a scratch copy of
+    the macro with the enable devices at tt (schematic), then a divider deck at the five corners.
+63. **The off bench read M1's stress before it settled.** With a 400 ns burst of +3 dBm and en
+    low, M1's peak |Vgs| was 1.098 V over the burst's next-to-last 100 ns and 1.110 V over its
+    last (tt, schematic), so the figure would have been read short. Cause: with en low M1's
+    source s1 and drain d1 float; d1 kept about 0.54 V after en fell, and the burst turns M1 on at
+    its positive peaks and shares that charge onto s1 and Cs1, which lifts s1 and widens M1's
+    negative gate swing. Fix: an 800 ns burst, and the bench refuses any stress that grows by
+    more than 1 % over the last 100 ns against the 100 ns before them. M1 then settles at 1.06 to
+    1.14 V over the corners (off bench, extracted). Run: the off bench at tt on the schematic.
+64. **Metal3 under its least area at Mgo's via stack.** The first layout of adaptive_bias with the
+    enable devices failed the least-area rule m3.6 where Mgo's drain climbs to vg1's metal3. Fix: a
+    0.4 x 0.7 um metal3 pad on that stack. Run: `signoff run signoff/aucab_core.toml --only drc,lvs`.

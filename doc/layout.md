@@ -13,8 +13,8 @@ The picture is drawn by `doc/layout_plot.py` (`make plots`) from the GDS of the 
 | leaf | size | area | extracted wiring | ports, where they leave |
 |---|---|---|---|---|
 | pa_stage | 233 x 90 um | 20965 um2 | 1587 fF | in left (met3), g top (met4), d right at the top corner (met3), vcas bottom under the cg bus (met2), vss bottom under the CS row (met2) |
-| adaptive_bias | 74.5 x 60 um | 4470 um2 | 267 fF | g bottom (met4), vrep left (met2), vdd and vss rails across the top and bottom |
-| replica_mirror | | 8493 um2 | 797 fF | ibias and vcas left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
+| adaptive_bias | 74.5 x 60 um | 4470 um2 | 284 fF | g bottom (met4), vrep and en left (met2), vdd and vss rails across the top and bottom |
+| replica_mirror | | 8493 um2 | 818 fF | ibias, vcas and en left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
 
 Areas and wiring capacitance are the figures `CELL.area_um2` and `CELL.wiring_fF` of
 `signoff run signoff/aucab_core.toml`.
@@ -144,6 +144,11 @@ so that the extracted lengths match the schematic's (doc/failures.md, entry 29).
 78 fF of plate-to-plate capacitance inside the four MIMs on top of the MIM model, so the extracted
 netlist overstates those capacitors by about 4.5 %.
 
+The enable devices fit in the cell's old outline. The inverter (Min, Mip) sits under Mpb at the
+left edge, where en enters on metal2. Its output enb takes over the metal3 trunk that used to tie
+Mpb's gate to vss, and runs on metal4 to Mgo, which sits above RA and pulls vg1 down. They added
+17 fF of wiring, mostly enb to vdd and vss, and under 0.4 fF on vg1 and vc.
+
 ## replica_mirror
 
 The p mirror fills the top row in its 12/2 unit finger with shared n-well rings: the two 21-finger
@@ -155,6 +160,11 @@ sits right above it in the gain CG's 5 um finger. The n mirror and the follower 
 row, 1 um apart (abutted thick-oxide devices break the HVNTM spacing). Cc is four 24.92 um MIM
 units, since the generator draws at most 30 um a side; the schematic took the same units
 (5.03 pF at tt, as before).
+
+The enable devices sit in one row just under the pg strap: the inverter (Min, Mip) and Mpu on a
+shared metal1 gate line, fed by en on metal2 from the left edge, with Mpu's drain rising to pg.
+Mfo sits beside fg's metal3 riser, and enb reaches it on metal3. No device moved, and the Mcs row
+with its dummies is as before. They added 20 fF of wiring, 1.1 fF of it on fg and 1.3 fF on pg.
 
 ## The replica and the gain device in the macro
 
