@@ -115,7 +115,7 @@ merge-error: netlists layout extracted
 
 # The seven crossings outside the locked corners, each bench once (outside CI; results in doc/crossings.md).
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_low_passives ff_high_passives sf fs ss_hot_3v6
-CROSSING_BENCHES := idle loop startup sp function large
+CROSSING_BENCHES := idle loop startup sp function large off
 crossings: netlists layout extracted
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \

@@ -8,7 +8,8 @@ thick-oxide common-gate device idles near class B at 4 mA. A two-stage subthresh
 at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
 gain expands by up to 1.4 dB (large bench, extracted) instead of compressing at 12 dBm. A replica of the stage sets the idle
 current from a 10 uA reference, and a 4-bit trim, set once on the tester, holds it within 10 % of
-4 mA. The input and output L-match networks are outside the macro.
+4 mA. A static enable pin, en, turns the macro off to a few nanoamperes between bursts, and back on
+within half a microsecond. The input and output L-match networks are outside the macro.
 
 ## Sources of the figures
 
@@ -69,6 +70,8 @@ process with the passives: slow with high resistance and capacitance, fast with 
 | Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.907 | 3.93 | 4.048 | mA | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
 | Model output at the core's 12 dBm point, error | 0.013 | 0.080 | 0.181 | dB | model against extracted | model bench |
+| Off current (vdd and drain feed), en low | 0.20 | 0.66 | 5.07 | nA | extracted | off bench |
+| Wake time from en rising | 0.31 | 0.39 | 0.46 | us | extracted | off bench |
 
 ## Pins
 
@@ -80,6 +83,7 @@ process with the passives: slow with high resistance and capacitance, fast with 
 | vss | ground | 0 V | the one ground; taps the substrate |
 | iref | in | 10 uA | reference current into an nMOS diode |
 | t0 t1 t2 t3 | in | 0 or vdd, static | trim code, t0 least significant; code 0000 gives the least idle current |
+| en | in | 0 or vdd, static | enable: high is on; low turns the macro off to leakage |
 
 The drain feed is not a pin of the macro. It is the supply of match_out's choke, at the same voltage
 as vdd, and it carries the stage's drain current, 3.93 mA idle at tt. The vdd pin takes 0.71 mA at
@@ -93,7 +97,7 @@ give 16.3 mA at tt (large bench, extracted); the bench does not split that curre
 |---|---|---|
 | Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.19 V at +10 dBm (ss_cold). |
 | vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.580 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
-| Code pins | vdd | The switches are thick-oxide devices driven between 0 and vdd. |
+| Code pins and en | vdd | The switches and the enable's inverters are thick-oxide devices driven between 0 and vdd. |
 | Temperature | 85 C | The highest temperature simulated. |
 
 Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
@@ -107,6 +111,7 @@ drain to source (ff_cold; large bench, extracted).
 | vdd, and the drain feed at the same voltage | 3.0 | 3.3 | 3.6 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Reference current into iref | | 10 | | uA |
+| en and the code pins, static levels | 0 or vdd | | | V |
 | Available input power | | | +3 | dBm |
 | Source and load impedance, outside the networks | | 50 | | ohm |
 
@@ -157,6 +162,29 @@ everything at both ports.
 | vcas's mean, idle to +10 dBm, change | | | 0.3 | mV | extracted | large bench |
 | Drain current at +10 dBm available, mean and rms | | 29.8, 42.9 | 34.0, 49.3 | mA | extracted | large bench |
 
+### Shutdown
+
+With en low the replica, its follower, the adaptive bias, the trim ladder's output and the
+cascode divider stop, and the gain stage's gates go to vss. The off bench takes each part
+through on, off, +3 dBm with en low and on again, at every corner:
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| Off current, vdd pin and drain feed, en low, RF off, 8 to 10 us after en falls | 0.20 | 0.66 | 5.07 | nA | extracted | off bench |
+| Wake: en rising to the drain idle within 5 % and the CS gate within 5 mV | 0.31 | 0.39 | 0.46 | us | extracted | off bench |
+| Wake with IREF off while en is low and ramping up over 1 us beside en | 1.01 | 1.05 | 1.08 | us | extracted | off bench (wake_iref deck) |
+| CS device peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 0.96, 0.95 | 1.00, 1.00 | V | extracted | off bench |
+| M1 peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 1.10, 1.08 | 1.10, 1.14 | V | extracted | off bench |
+| Cascode peak abs(Vgd), abs(Vds), en low, +3 dBm available | | 3.33, 3.42 | 3.64, 3.72 | V | extracted | off bench |
+| abs(S21) at 2.45 GHz, en low | -26.8 | -25.0 | -23.4 | dB | extracted | off bench (off_sp deck) |
+| abs(S22) at 2.45 GHz, en low | -3.2 | -2.8 | -2.5 | dB | extracted | off bench (off_sp deck) |
+
+The 10 uA that the host sources into iref still flows with en low, into the reference diode and
+on to vss; it is not part of the off current above. A host that turns its reference off with en
+gets the slower wake of the third line, set by its own ramp. The off current is worst at ff_hot
+and rises with temperature; at the crossings of process, supply and passives it is in
+doc/crossings.md.
+
 ## Trim
 
 The tester trims each part once, at 27 C and 3.3 V with RF off, by reading the drain feed's
@@ -200,7 +228,9 @@ were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
 `model/aucab_pa.va` is a memoryless model of the amplifier with both networks, seen from 50 ohm, for
 system simulation: a Rapp saturating transfer with an expansion term for the adaptive bias, and a
-supply current that joins the idle current to a class-B current. Its gain, saturation and supply
+supply current that joins the idle current to a class-B current. It has the macro's en pin: with
+en low it draws 6 nA and passes -26 dB of its input (not fitted; rounded from the off bench), and
+it switches at once. Its gain, saturation and supply
 current follow the trim code through the idle current. `model/corners.spice` holds the parameter
 set fitted at each corner. The model's output at the core's 12 dBm point is within 0.18 dB at every
 corner, and at three codes that the fit never saw it is within 0.08 dB at tt. It carries no memory,
@@ -245,6 +275,11 @@ junction temperatures above 90 C.
   at ss_hot, so the CS ground strap must reach the package ground directly.
 - **Resistance is not extracted.** The extraction carries capacitance only, so the resistance of
   the CS and CG gate and drain straps is not in any figure. The straps are drawn wide and short.
+- **Enable.** Drive en like the code pins, to 0 or vdd (it was simulated through 1 kohm and 1 pF
+  with a 1 ns edge, and only at the two rails; adaptive_bias's inverter switches at 1.51 V with
+  vdd at 3.3 V, block run at tt on the schematic). Hold the RF input at or below +3 dBm available while en is low, and raise en
+  with the drive off: the wake was run with RF off only. en must not float, since nothing inside
+  pulls it to either rail.
 - **Placement.** replica_mirror sits beside pa_stage's CS row with its CS fingers parallel to it,
   which the trimmed idle's mismatch figures assume (doc/layout.md).
 
