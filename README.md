@@ -6,7 +6,9 @@ SKY130. It delivers 12 dBm into 50 ohm at 20 % PAE or better, from a 3.0 to 3.6 
 class B at 4 mA; a two-stage subthreshold adaptive bias raises its gate as the drive rises, moving
 it toward class A, so the stage is efficient at back-off and stays linear at 12 dBm. A replica of
 the stage sets the idle current from a 10 uA reference, and a 4-bit production trim, with the
-tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at every corner.
+tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at every corner. A
+static enable pin, en, turns the macro off to a few nanoamperes between bursts and back on within
+half a microsecond.
 
 **Status: built to the specification; first release cut.** pa_stage, adaptive_bias and replica_mirror
 are laid out by one Magic script, clean in DRC and LVS, and every bench simulates their extraction;
@@ -26,8 +28,8 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 ```
  bench: 50 ohm source          VDD (3.0-3.6 V)                    drain feed (own source, same volts)
           |                      |                                          |
-      [match_in]            [cascode_divider]--0.5 nH route--vcas--+  [match_out: choke Lch + series C]--50 ohm
-      Cs + shunt Lin        13 res_high_po, 4.3 kohm          |     |             |
+      [match_in]        en-[cascode_divider]--0.5 nH route--vcas--+  [match_out: choke Lch + series C]--50 ohm
+      Cs + shunt Lin        pMOS header, 13 res_high_po       |     |             |
           |                                                   Rv    |             |
           |                                              cg --+-- Cvb 10.9 pF     |
           |                                                   v     |             |
@@ -35,10 +37,12 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
                      ^ \  \                                         |
                Rg vg1   |  Ccl-[anti-parallel clamp]                 |
                         Cs (sense)                                   |
-                     [adaptive_bias: M1 sense -> p-mirror -> M2 drive] <-- vrep
+                  en-[adaptive_bias: M1 sense -> p-mirror -> M2 drive] <-- vrep
                                                                      |
  IREF 10 uA --> [trim_ladder] --ibias (30 uA x k)--> [replica_mirror: 1/10 CS, 25/240 CG, folded cascode,
- t3..t0 (static, 0 or VDD)                            follower closes the diode; x14 p-mirror from ibias]
+ t3..t0 (static, 0 or VDD)  ^                      ^  follower closes the diode; x14 p-mirror from ibias]
+ en (static, high is on) ---+----------------------+  (en low: ladder output cut, mirror and follower off,
+                                                       vg1 and g to vss, divider header open, vcas to vss)
  drawn core = pa_stage + adaptive_bias + replica_mirror; match_in and match_out are modelled, not drawn
 ```
 
@@ -191,8 +195,9 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 | rfout | out | RF | cascode drain; fed from the drain-feed supply through match_out's choke, to 50 ohm through its series capacitor |
 | vdd | supply | 3.0 to 3.6 V | bias blocks and cascode divider |
 | vss | ground | | the one ground; taps the substrate |
-| iref | in | 10 uA | reference current into an nMOS diode |
+| iref | in | 10 uA | reference current into an nMOS diode; it still flows, to vss, with en low |
 | t0 t1 t2 t3 | in | static, 0 or vdd | trim code, t0 least significant; code 0000 least idle current |
+| en | in | static, 0 or vdd | enable, high is on; low turns the macro off to leakage (a few nA) |
 
 ## Where things live
 
@@ -202,7 +207,7 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 | layout of the drawn core | `layout/aucab_core.tcl` (one Magic script) |
 | SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro) |
 | networks (modelled) | `netlists/match_in.spice`, `netlists/match_out.spice` |
-| benches | `benches/*.sp` (plain decks), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
+| benches | `benches/*.sp` (plain decks; the shutdown mode's are `off.sp`, `off_sp.sp` and `wake_iref.sp`), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure and its command line), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
 | behavioural model | `model/aucab_pa.va` (Verilog-A), `model/fit.py` (the fit), `model/corners.spice` (fitted cards, generated), `benches/model_bench.py` and `benches/model.sp` (the model bench) |
