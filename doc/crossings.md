@@ -57,3 +57,26 @@ the release run's row pae_ss_hot_3v6 (the same point): the 3.6 V supply costs PA
 output, and the slow, hot transistors need the most drive. Next comes ff_high_passives, 24.69 %,
 where the high-corner MIMs detune both networks. Both are over the 20 % limit, and the first is a
 row now (R21).
+
+## The shutdown mode at the crossings
+
+The off bench (the shutdown mode's rows, added after the run above) ran once at each of the seven
+crossings, on the same extracted core with the enable devices drawn, on 2026-12-23: `signoff sim
+benches/crossings/crossings.toml off --corner CROSSING --samples 0` for each, run folders
+`build/crossings/run_off_CROSSING`. `make crossings` now runs it with the other benches.
+
+| figure (limit) | ss_cold_3v6 | ff_hot_3v0 | ss_low_passives | ff_high_passives | sf | fs | ss_hot_3v6 |
+|---|---|---|---|---|---|---|---|
+| off current, en low (at most 1000 nA) | 0.15 | 6.60 | 0.26 | 4.21 | 1.53 | 0.37 | 1.03 |
+| wake from en (at most 5 us) | 0.45 | 0.30 | 0.31 | 0.45 | 0.38 | 0.37 | 0.47 |
+| wake with IREF ramping beside en, us | 1.04 | 1.04 | 1.01 | 1.09 | 1.06 | 1.05 | 1.09 |
+| CS peak abs(Vgs), abs(Vgd), en low, +3 dBm (at most 1.8 V) | 1.00, 1.00 | 0.90, 0.90 | 1.02, 1.01 | 0.89, 0.88 | 0.92, 0.92 | 0.99, 0.99 | 0.94, 0.93 |
+| M1 peak abs(Vgs), abs(Vgd), en low, +3 dBm (at most 1.8 V) | 1.06, 1.17 | 1.08, 0.96 | 1.06, 1.15 | 1.08, 0.98 | 1.12, 1.18 | 0.98, 0.98 | 1.09, 1.13 |
+| cascode peak abs(Vgd), abs(Vds), en low, +3 dBm (5.5 V, 10.5 V) | 3.62, 3.72 | 3.04, 3.12 | 3.03, 3.15 | 3.63, 3.72 | 3.33, 3.42 | 3.33, 3.42 | 3.63, 3.72 |
+| abs(S21), abs(S22) at 2.45 GHz, en low, dB | -26.4, -2.5 | -23.8, -3.2 | -23.4, -3.3 | -26.8, -2.4 | -24.9, -2.8 | -25.2, -2.8 | -26.8, -2.5 |
+
+Every row of the mode is met at every crossing. The largest off current is not at fast
+transistors, 85 C and 3.6 V, which the mode was expected to make worst (4.21 nA with high passives,
+5.07 nA with low at the locked ff_hot corner), but at the same transistors and temperature at
+3.0 V with low passives: 6.60 nA, still 150 times under the limit. The slowest wake is at slow
+transistors, 85 C and 3.6 V, 0.47 us.

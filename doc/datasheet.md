@@ -181,9 +181,10 @@ through on, off, +3 dBm with en low and on again, at every corner:
 
 The 10 uA that the host sources into iref still flows with en low, into the reference diode and
 on to vss; it is not part of the off current above. A host that turns its reference off with en
-gets the slower wake of the third line, set by its own ramp. The off current is worst at ff_hot
-and rises with temperature; at the crossings of process, supply and passives it is in
-doc/crossings.md.
+gets the slower wake of the third line, set by its own ramp. **The worst off current over every
+run** is 6.60 nA, at fast transistors, 85 C and 3.0 V with low passives, one of the crossings that
+the off bench also ran (doc/crossings.md); among the locked corners it is 5.07 nA at ff_hot. The
+slowest wake over every run is 0.47 us (slow transistors, 85 C, 3.6 V, high passives).
 
 ## Trim
 
