@@ -2,8 +2,9 @@ Design review
 =============
 
 Each finding of the reviews of Aucab's plan (R1 to R13), of the second review of the plan (R14,
-R15), of the review of the first cut (R16 to R19) and of the review of the drawn core (R20 to
-R24), with the case that fails, how much it matters, the fix, and the test or run that covers it. Severity: *high* means a binding row or the
+R15), of the review of the first cut (R16 to R19), of the review of the drawn core (R20 to R24), of
+the review of the robust core and the macro's plan (R25 to R30) and of the review of the shutdown
+mode (R31 to R35), with the case that fails, how much it matters, the fix, and the test or run that covers it. Severity: *high* means a binding row or the
 part's function fails without the fix, *medium* a row's margin or a figure's honesty, *low* the
 project's own process.
 
@@ -188,4 +189,118 @@ configurations, whole), and its figures are on the extracted layout of the three
        there, and the distance between the centroids goes into doc/layout.md.
      - none yet; the macro layout's DRC, LVS and extraction when it is drawn. The idle rows model
        Pelgrom mismatch only.
+   * - R25
+     - A bond inductance in the macro's vss makes the part unstable: with vss on 0.1 nH and
+       0.05 ohm, least K -0.05 at 6.8 GHz at ss_hot (extracted); Cvb, the CS sources and the
+       clamp all return through it.
+     - high
+     - Not fixed yet (build order, step 6): damp the cascode gate's ground return and state the
+       package.
+     - none yet; planned: a K row on the sp bench with vss on 0.2 nH, every corner.
+   * - R26
+     - Ideal parts in the SPICE levels (Lvcas in netlists/aucab.spice, Cw_vcas in
+       cascode_divider) will fail the macro's LVS.
+     - medium
+     - Not fixed yet (build order, step 6): the benches' fixture takes the route and wire loads.
+     - none yet; the macro's LVS against netlists/aucab.spice.
+   * - R27
+     - A separate CS ground cannot exist on one substrate: every guard ring taps it.
+     - low
+     - One vss net on several pins, in the macro's layout (build order, step 6).
+     - none yet; the macro's LVS and LEF.
+   * - R28
+     - The top-level routes that carry the drain current would be extracted with no resistance.
+     - medium
+     - Not fixed yet: size each at the kit's limits and add its resistance in the macro bench.
+     - none yet; a table in doc/layout.md and the macro bench.
+   * - R29
+     - The RF pins' ESD is unstated, and a pad diode to vdd would clip rfout, which swings to about
+       5.4 V at the 12 dBm point at 3.6 V.
+     - medium
+     - Not fixed yet: each pin's requirement goes in the datasheet's integration note.
+     - none yet.
+   * - R30
+     - The divider has no MIM bypass, while the specification's block list names one: supply
+       ripple reaches vcas at 0.615 of its amplitude up to about 3.4 MHz.
+     - medium
+     - Not fixed yet: a cap_mim_m3_1 at the divider's output, sized with the route and Rv. The
+       shutdown mode's header (R31 onwards) does not change this.
+     - none yet; the K rows and the large bench's settling guard once it is in.
 
+Review of the shutdown mode
+---------------------------
+
+Held on the plan of the mode (en, its devices in each leaf, its rows) with a scratch copy of the
+macro's schematics that carried the enable devices, at the five corners and at crossings of 85 C
+and -40 C with 3.6 V (sf, ss, tt, ff), codes 0 to 15; every run named below is a review run on
+that copy, one ngspice thread each. The review's copy had the first inverter sizes (W 1 and
+0.42), since changed to W 2 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result
+   * - R31
+     - en switched while the RF drive is on stresses the CS device past 1.8 V from gate to drain:
+       en rising under +3 dBm available, 1.90 V at ff_hot and 1.98 V at sf, 85 C, 3.6 V, both at
+       code 0 (1.62 and 1.71 V at code 1000); en low for 60 ns under drive, 1.81 V at ff_hot,
+       code 1000. On the way up the divider brings vcas up in about 40 ns, while the replica needs
+       about 90 ns to pull its gate bus pg down from vdd, so the CG charges the CS drain to about
+       1.2 V while g still swings about 0 V.
+     - high
+     - No circuit fix. Bringing vcas up later does not work: the replica's own cascode shares
+       vcas, and without it the replica's loop drives the gate up (doc/failures.md, entry 65:
+       CS |Vgs| 2.18 V at ff_hot with no RF at all once vcas lagged by 220 ns, and 1.51 V of Vgd
+       under drive at 110 ns, so the safe window is narrower than the process spread of any
+       delay). The datasheet requires the drive off while en changes, and the off bench, which
+       gates the mode, switches en with RF off.
+     - off bench at every corner: en falls and rises with RF off, wake 0.31 to 0.46 us, and the
+       stress rows at +3 dBm with en settled low (1.00 V for the CS device at most). The review's
+       runs with RF on during the edges are not in CI.
+   * - R32
+     - en at a level between the rails, or on a slow edge, turns the divider on while the bias
+       blocks are still held off: the CS drain then reaches 1.87 V at ff_hot and 1.91 V at sf,
+       85 C, 3.6 V with en held between about 1.5 and 1.9 V and no RF (DC sweep), and 1.82 V with
+       a 10 us ramp of en.
+     - medium
+     - No circuit fix. The datasheet requires en at the rails with edges of 1 us or faster. A
+       higher threshold for the divider's inverter than for the bias blocks' (and Mpu's gate
+       from a buffered en) would order the leaves by level; not tried.
+     - none in CI; the off bench drives en with a 1 ns edge through 1 kohm and 1 pF.
+   * - R33
+     - The M1 stress of the plan (1.14 V) does not cover en falling while the drive is on: M1's
+       source and drain float with en low, and M1 reaches 1.34 V |Vgs| at ss_cold in the off
+       state after such a fall, 1.56 to 1.60 V during it.
+     - medium
+     - Within the rating. With the drive off while en changes (R31), the case left is the off
+       bench's: en falls with RF off, then +3 dBm arrives.
+     - off bench rows off_m1_vgs_peak and off_m1_vgd_peak: 1.10 and 1.14 V at most over the
+       corners, 1.18 V over the crossings.
+   * - R34
+     - The off current is read while it still decays: 7.46 nA at ff_hot 8 to 10 us after a
+       power-up with en low, against 0.04 to 3.93 nA settled (DC), 8.4 nA at sf, 85 C, 3.0 V
+       after a fall.
+     - low
+     - None needed against a 1 uA limit; the figure reads high. The bench reads 6 to 10 us after en
+       falls and refuses a current that moves by more than 10 nA over that window.
+     - off bench, row off_current: 0.20 to 5.07 nA; 6.60 nA at the worst crossing.
+   * - R35
+     - On at +3 dBm at ss_cold the CS device's |Vgs| is 1.81 V on the schematic copy, with or
+       without the enable devices.
+     - low
+     - Not from the mode: R3 and R17 hold it on the extracted core, where the highest drive
+       within every rating at ss_cold is +3 dBm.
+     - large bench, row stress_safe, every corner.
+
+Checked and found sound in that review: the wake restarts at every one of 72 cases (five
+processes, -40 and 85 C, 3.0 and 3.6 V, high and low passives, codes 0 and 15; 0.17 to 0.49 us),
+also after 10 us off and with RF on; supply ramps of 1 and 100 us with en low, high or tied to vdd,
+feed first or vdd first (thin devices 1.26 V at most); every node left floating with en low stays
+within its ratings and turns nothing on; |S21| with en low -24.8 to -27.0 dB, equal to |S12|, and
+|S22| -2.4 to -3.3 dB; +3 dBm in with en low gives about -25 dBm at the load with harmonics under
+-55 dBm; the idle with en high within 0.05 % of a copy without the enable devices.

@@ -433,3 +433,13 @@ not above it (row stress_safe).
 64. **Metal3 under its least area at Mgo's via stack.** The first layout of adaptive_bias with the
     enable devices failed the least-area rule m3.6 where Mgo's drain climbs to vg1's metal3. Fix: a
     0.4 x 0.7 um metal3 pad on that stack. Run: `signoff run signoff/aucab_core.toml --only drc,lvs`.
+65. **A cascode gate brought up late let the replica drive the gate over its rating (R31).** To
+    keep the CS drain down while the bias wakes under drive, the divider's header was slowed with
+    a weak inverter pull-down and 1 pF on enb. With vcas crossing 1.3 V 111 ns after en (against
+    39 ns) the CS device's Vgd under +3 dBm fell from 1.91 to 1.51 V (ff_hot, code 0000); with
+    218 ns the CS device's |Vgs| reached 2.88 V under drive and 2.18 V with no RF at all. Cause:
+    the replica's own cascode shares vcas, and with vcas low its loop drives vrep, and so g, up
+    to make its current. The safe window is a few tens of nanoseconds wide at one corner, narrower
+    than the spread of any delay over the corners, so the change was dropped and the datasheet
+    requires the drive off while en changes. Runs: scratch copies of the macro's schematics at
+    ff_hot, en rising at 3 us with and without +3 dBm.
