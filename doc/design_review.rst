@@ -255,7 +255,7 @@ that copy, one ngspice thread each. The review's copy had the first inverter siz
      - high
      - No circuit fix. Bringing vcas up later does not work: the replica's own cascode shares
        vcas, and without it the replica's loop drives the gate up (doc/failures.md, entry 65:
-       CS |Vgs| 2.18 V at ff_hot with no RF at all once vcas lagged by 220 ns, and 1.51 V of Vgd
+       CS abs(Vgs) 2.18 V at ff_hot with no RF at all once vcas lagged by 220 ns, and 1.51 V of Vgd
        under drive at 110 ns, so the safe window is narrower than the process spread of any
        delay). The datasheet requires the drive off while en changes, and the off bench, which
        gates the mode, switches en with RF off.
@@ -274,7 +274,7 @@ that copy, one ngspice thread each. The review's copy had the first inverter siz
      - none in CI; the off bench drives en with a 1 ns edge through 1 kohm and 1 pF.
    * - R33
      - The M1 stress of the plan (1.14 V) does not cover en falling while the drive is on: M1's
-       source and drain float with en low, and M1 reaches 1.34 V |Vgs| at ss_cold in the off
+       source and drain float with en low, and M1 reaches 1.34 V abs(Vgs) at ss_cold in the off
        state after such a fall, 1.56 to 1.60 V during it.
      - medium
      - Within the rating. With the drive off while en changes (R31), the case left is the off
@@ -290,7 +290,7 @@ that copy, one ngspice thread each. The review's copy had the first inverter siz
        falls and refuses a current that moves by more than 10 nA over that window.
      - off bench, row off_current: 0.20 to 5.07 nA; 6.60 nA at the worst crossing.
    * - R35
-     - On at +3 dBm at ss_cold the CS device's |Vgs| is 1.81 V on the schematic copy, with or
+     - On at +3 dBm at ss_cold the CS device's abs(Vgs) is 1.81 V on the schematic copy, with or
        without the enable devices.
      - low
      - Not from the mode: R3 and R17 hold it on the extracted core, where the highest drive
@@ -301,6 +301,6 @@ Checked and found sound in that review: the wake restarts at every one of 72 cas
 processes, -40 and 85 C, 3.0 and 3.6 V, high and low passives, codes 0 and 15; 0.17 to 0.49 us),
 also after 10 us off and with RF on; supply ramps of 1 and 100 us with en low, high or tied to vdd,
 feed first or vdd first (thin devices 1.26 V at most); every node left floating with en low stays
-within its ratings and turns nothing on; |S21| with en low -24.8 to -27.0 dB, equal to |S12|, and
-|S22| -2.4 to -3.3 dB; +3 dBm in with en low gives about -25 dBm at the load with harmonics under
+within its ratings and turns nothing on; abs(S21) with en low -24.8 to -27.0 dB, equal to abs(S12), and
+abs(S22) -2.4 to -3.3 dB; +3 dBm in with en low gives about -25 dBm at the load with harmonics under
 -55 dBm; the idle with en high within 0.05 % of a copy without the enable devices.
