@@ -98,6 +98,7 @@ give 16.3 mA at tt (large bench, extracted); the bench does not split that curre
 | Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.19 V at +10 dBm (ss_cold). |
 | vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.580 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
 | Code pins and en | vdd | The switches and the enable's inverters are thick-oxide devices driven between 0 and vdd. |
+| Available input power while en changes | none (drive off) | en switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (review runs on the schematic, R31). With en settled low, +3 dBm is within every rating (off bench rows, extracted). |
 | Temperature | 85 C | The highest temperature simulated. |
 
 Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
@@ -112,6 +113,7 @@ drain to source (ff_cold; large bench, extracted).
 | Temperature | -40 | 27 | 85 | C |
 | Reference current into iref | | 10 | | uA |
 | en and the code pins, static levels | 0 or vdd | | | V |
+| en edge, with the RF drive off while en changes | | | 1 | us |
 | Available input power | | | +3 | dBm |
 | Source and load impedance, outside the networks | | 50 | | ohm |
 
@@ -276,11 +278,13 @@ junction temperatures above 90 C.
   at ss_hot, so the CS ground strap must reach the package ground directly.
 - **Resistance is not extracted.** The extraction carries capacitance only, so the resistance of
   the CS and CG gate and drain straps is not in any figure. The straps are drawn wide and short.
-- **Enable.** Drive en like the code pins, to 0 or vdd (it was simulated through 1 kohm and 1 pF
-  with a 1 ns edge, and only at the two rails; adaptive_bias's inverter switches at 1.51 V with
-  vdd at 3.3 V, block run at tt on the schematic). Hold the RF input at or below +3 dBm available while en is low, and raise en
-  with the drive off: the wake was run with RF off only. en must not float, since nothing inside
-  pulls it to either rail.
+- **Enable.** Drive en like the code pins, to 0 or vdd, with edges of 1 us or faster (the benches
+  use a 1 ns edge through 1 kohm and 1 pF; adaptive_bias's inverter switches at 1.51 V with vdd at
+  3.3 V, block run at tt on the schematic). Switch en only with the RF drive off, then apply the
+  drive: en rising or falling under +3 dBm took the CS device to 1.81 to 1.98 V from gate to
+  drain in the review's runs (R31), and en held between the rails or ramped over 10 us or more
+  took its drain past 1.8 V with no drive at all (R32). With en settled low the input may carry
+  up to +3 dBm. en must not float, since nothing inside pulls it to either rail.
 - **Placement.** replica_mirror sits beside pa_stage's CS row with its CS fingers parallel to it,
   which the trimmed idle's mismatch figures assume (doc/layout.md).
 

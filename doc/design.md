@@ -194,9 +194,16 @@ extracted, every corner). M1's source and drain float with en low, and the burst
 between them, so its |Vgs| grows over the first few hundred nanoseconds. The bench holds the burst
 800 ns and refuses a stress that still grows over the last 100 ns (doc/failures.md, entry 63).
 
-|S21| with en low is -23.4 to -26.8 dB at 2.45 GHz, about 37 dB under the gain, and |S22| -2.5 to
--3.2 dB: the off part reflects most of what reaches rfout through match_out (off bench, off_sp
-deck, extracted).
+|S21| with en low is -23.4 to -26.8 dB at 2.45 GHz, 38 to 39 dB under the gain with en high at the
+same corner, and |S22| -2.5 to -3.2 dB: the off part reflects most of what reaches rfout through
+match_out (off bench, off_sp deck, and sp bench, extracted).
+
+en must change with the RF drive off. The review of the mode (R31) found that en rising under
++3 dBm takes the CS device past 1.8 V from gate to drain for tens of nanoseconds, because the
+divider brings vcas up in about 40 ns while the replica needs about 90 ns to restart. Delaying vcas
+does not cure it, since the replica's cascode needs vcas too (doc/failures.md, entry 65), so the
+datasheet states the sequence instead. For the same reason en must sit at a rail and switch in
+1 us or less (R32).
 
 ## The trim procedure (aucab/trim.py)
 
