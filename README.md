@@ -58,62 +58,86 @@ The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Pout from +3 dBm available, typical (function_tt) | 15.70 dBm | at least 12 | tt | extracted | function bench |
-| Pout from +3 dBm available (function) | 13.44 dBm | at least 12 | ss_hot | extracted | function bench |
-| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 57.9 mV (96.8 at tt) | at least 50 | ff_cold | extracted | function bench |
-| Small-signal gain, networks in place | 11.90 dB | at least 10 | ss_hot | extracted | sp bench |
-| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.90 dB | at least 10 | ss_hot | extracted | core bench |
-| Compression at 12 dBm out (negative: expansion) | -0.40 dB | at most 1 | ff_cold | extracted | large bench |
+| Pout from +3 dBm available, typical (function_tt) | 15.69 dBm | at least 12 | tt | extracted | function bench |
+| Pout from +3 dBm available (function) | 13.39 dBm | at least 12 | ss_hot | extracted | function bench |
+| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 58.3 mV (97.3 at tt) | at least 50 | ff_cold | extracted | function bench |
+| Small-signal gain, networks in place | 11.89 dB | at least 10 | ss_hot | extracted | sp bench |
+| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.89 dB | at least 10 | ss_hot | extracted | core bench |
+| Compression at 12 dBm out (negative: expansion) | -0.41 dB | at most 1 | ff_cold | extracted | large bench |
 | PAE at 12 dBm out, all supplies | 26.42 % | at least 20 | ff_hot | extracted | large bench |
-| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.580 V | at most 1.8 | ff_hot | extracted | large bench |
-| Idle drain current after trim, 9 supply and temperature points | 3.907 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples | 4.105 mA | 3.6 to 4.4 | tt, 85 C, 3.6 V, sample 11 | extracted | idle bench |
-| Untrimmed idle current, code 1000 (reported) | 3.862 to 3.929 mA | none | five corners | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean (reported) | 3.7 % | none | tt, -40 C, 3.0 V | extracted | idle bench |
-| Rollett K, 0.5 to 10 GHz | 1.588 | above 1 | ff_cold | extracted | sp bench |
+| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.570 V | at most 1.8 | ff_hot | extracted | large bench |
+| Idle drain current after trim, 9 supply and temperature points | 3.906 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples | 3.885 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 20 | extracted | idle bench |
+| Untrimmed idle current, code 1000 (reported) | 3.862 to 3.927 mA | none | five corners | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean (reported) | 3.2 % | none | tt, -40 C, 3.0 V | extracted | idle bench |
+| Rollett K, 0.5 to 10 GHz | 1.589 | above 1 | ff_cold | extracted | sp bench |
 | abs(delta), 0.5 to 10 GHz | 0.9986 | below 1 | ff_hot | extracted | sp bench |
 | Replica follower loop phase margin | 71.2 deg | at least 45 | ff_cold | extracted | loop bench |
-| Start-up settling from a 1 us supply ramp | 1.10 us | at most 20 | ss_cold | extracted | startup bench |
+| Start-up settling from a 1 us supply ramp | 1.12 us | at most 20 | ss_cold | extracted | startup bench |
 | Quiescent power, typical | 15.30 mW | at most 28 | tt | extracted | idle bench |
 | Model agreement at the 12 dBm point, abs(model Pout less 12 dBm) | 0.18 dB | at most 0.5 | ss_cold | model against extracted | model bench |
 | PAE at 6 dBm out (stretch) | 12.76 % | at least 10 | tt | model | model bench |
-| OP1dB (stretch) | 15.94 dBm | at least 15 | tt | model | model bench |
+| OP1dB (stretch) | 15.92 dBm | at least 15 | tt | model | model bench |
 
 The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS match and an
 extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
-`signoff/aucab.toml` both circuit faults are caught: trim_ladder's code pins t2 and t3 swapped, by
-the trim's rejection (row trim_accepted), and the cascode gate tied to the wrong divider tap, by the
+`signoff/aucab.toml` the four circuit faults are caught: trim_ladder's code pins t2 and t3 swapped,
+by the trim's rejection (row trim_accepted); the cascode gate tied to the wrong divider tap, by the
 model's output power from +3 dBm (row model_function; 2.0 dBm at ss_cold in a run of the model
-bench on the patched copy).
+bench on the patched copy); the divider's header on the wrong phase of en, which leaves the
+enabled part with no idle current, by the trim's rejection (row trim_accepted; aimed first at
+off_current, where it was not caught, since every trimmed bench stops at the trim of a dead part);
+and the header's gate left on vss, by the off current (row off_current; 139 to 235 uA in a run of
+the off bench on the patched copy).
 
 The project's own rows, from the design review (doc/design_review.rst):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| R2: replica-to-gain CS Vds gap | 11.1 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
-| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.19 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
+| R2: replica-to-gain CS Vds gap | 11.0 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
+| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.20 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgd) of the CS device | 2.05 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgs) of M1 | 1.19 V | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgd) of M1 | 1.47 V | at most 1.8 | ss_cold | extracted | large bench |
-| R6, R16: drain capacitance at 2.45 GHz | 0.660 pF | at most 1.2 | ss_hot | extracted | drain bench |
-| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.866 mA | 3.6 to 4.4 | ff_cold, -40 C, 3.6 V, sample 18 | extracted | idle bench |
+| R6, R16: drain capacitance at 2.45 GHz | 0.659 pF | at most 1.2 | ss_hot | extracted | drain bench |
+| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.885 mA | 3.6 to 4.4 | ss_cold, -40 C, 3.6 V, sample 20 | extracted | idle bench |
 | R12: Rollett K at code 1111 | 1.530 | above 1 | ff_cold | extracted | sp bench |
 | R15: K at the bias that drive raises | 1.519 | above 1 | ff_cold | extracted | sp bench |
 | R15: abs(delta) at the bias that drive raises | 0.9986 | below 1 | ff_hot | extracted | sp bench |
 | R17: highest drive within every rating | +3 dBm | at least +3 | ss_cold | extracted | large bench |
-| R18: peak abs(Vgd) of the cascode | 4.65 V | at most 5.5 | ff_cold | extracted | large bench |
+| R18: peak abs(Vgd) of the cascode | 4.66 V | at most 5.5 | ff_cold | extracted | large bench |
 | R18: peak abs(Vds) of the cascode | 5.65 V | at most 10.5 | ff_cold | extracted | large bench |
-| R20: Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.588 | above 1 | ff_cold | extracted | sp bench |
+| R20: Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.589 | above 1 | ff_cold | extracted | sp bench |
 | R21: PAE at 12 dBm out at ss_hot and 3.6 V | 24.29 % | at least 20 | ss_hot, 3.6 V | extracted | large bench |
 | The trim accepts the part | every corner | no rejection | | extracted | idle bench |
-| The model's Pout from +3 dBm available | 13.56 dBm | at least 12 | ss_hot | model | model bench |
-| The model's small-signal gain | 11.60 dB | at least 10 | ss_hot | model | model bench |
-| The model's PAE at 12 dBm out | 26.37 % | at least 20 | ff_hot | model | model bench |
+| The model's Pout from +3 dBm available | 13.51 dBm | at least 12 | ss_hot | model | model bench |
+| The model's small-signal gain | 11.59 dB | at least 10 | ss_hot | model | model bench |
+| The model's PAE at 12 dBm out | 26.39 % | at least 20 | ff_hot | model | model bench |
+
+The shutdown mode's rows (project rows, every corner; off bench: on, en low for 11.5 us with a
+burst of +3 dBm, en high again, then S-parameters with en low):
+
+| figure | worst | limit | corner | source | run |
+|---|---|---|---|---|---|
+| Off current, vdd pin and drain feed, en low, RF off (off_current) | 5.07 nA | at most 1000 | ff_hot | extracted | off bench |
+| Wake, en rising to the drain idle within 5 % and g within 5 mV (wake_time) | 0.464 us | at most 5 | ss_cold | extracted | off bench |
+| Peak abs(Vgs), abs(Vgd) of the CS device, en low, +3 dBm available | 1.00 V, 1.00 V | at most 1.8 | ss_cold | extracted | off bench |
+| Peak abs(Vgs), abs(Vgd) of M1, en low, +3 dBm available | 1.10 V (tt), 1.14 V (ss_cold) | at most 1.8 | | extracted | off bench |
+| Peak abs(Vgd), abs(Vds) of the cascode, en low, +3 dBm available | 3.64 V (ff_hot), 3.72 V (ff_cold) | 5.5, 10.5 | | extracted | off bench |
+| abs(S21) with en low, 2.45 GHz (stretch, reported) | -23.4 to -26.8 dB | none | | extracted | off bench |
+| abs(S22) with en low, 2.45 GHz (stretch, reported) | -2.5 to -3.2 dB | none | | extracted | off bench |
+| Wake with IREF off while en is low, ramping up over 1 us beside en (printed, no row) | 1.08 us | none | ss_hot | extracted | off bench |
+
+Over the seven crossings as well (doc/crossings.md), the largest off current is 6.60 nA (ff, 85 C,
+3.0 V, low passives) and the slowest wake 0.47 us. The 10 uA that the host puts into iref still
+flows, to vss, with en low. en must change with the RF drive off: in the review of the mode, en
+switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (R31, review runs on
+the schematic, not in CI).
 
 Other figures of the same run, for the datasheet (extracted, large bench): output at the 12 dBm
-point needs -3.50 (ff_cold) to -0.72 dBm (ss_hot) available; saturated output at +10 dBm 14.4
+point needs -3.50 (ff_cold) to -0.66 dBm (ss_hot) available; saturated output at +10 dBm 14.4
 (ss_hot) to 17.9 dBm (ff_cold); expansion up to 1.42 dB (ff_hot); output network efficiency 87.7 to
-90.0 %; small-signal gain 11.9 to 15.2 dB (sp bench); drain capacitance 0.602 to 0.660 pF (drain
+90.0 %; small-signal gain 11.9 to 15.2 dB (sp bench); drain capacitance 0.602 to 0.659 pF (drain
 bench). The drain current at +10 dBm, after vcas has settled, is 34.0 mA mean and 49.3 mA rms at
 ff_cold, the figure that the straps are sized for (doc/layout.md).
 
@@ -152,7 +176,7 @@ the OpenROAD flow and a planted logic fault) do not apply.
 +3 dBm available at 2.45 GHz, set by the slow, cold corner. Up to that drive every device stays
 within its rating at every corner (large bench: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at
 ff_cold, +8 at ff_hot; each step read after vcas has settled); above it the thin-oxide CS device
-sees more than 1.8 V from gate to source, up to 2.19 V at +10 dBm. The function rows drive +3 dBm,
+sees more than 1.8 V from gate to source, up to 2.20 V at +10 dBm. The function rows drive +3 dBm,
 which is at this maximum, not above it. The gate clamp of R3 holds the sense device M1 to 1.47 V at
 +10 dBm; the CS rows stay open, out of reach on three recorded attempts (signoff/pending,
 doc/r3_attempts, doc/failures.md entries 21 to 23).
@@ -163,7 +187,7 @@ doc/r3_attempts, doc/failures.md entries 21 to 23).
 
 One Magic script (`layout/aucab_core.tcl`, `make layout`) draws the three leaves from the kit's
 device generators (doc/layout.md). pa_stage is 20965 um2 (233 x 90 um, with the cascode's own
-10.9 pF bypass), adaptive_bias 4470 um2 and replica_mirror 8493 um2, with 1587, 267 and 797 fF of
+10.9 pF bypass), adaptive_bias 4470 um2 and replica_mirror 8493 um2, with 1587, 284 and 818 fF of
 extracted wiring capacitance (`signoff run signoff/aucab_core.toml`). The straps on the stage's
 drain and source path are sized for the drain current at +10 dBm, each at least 1.5 times under
 the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn from the built GDS by
@@ -183,8 +207,8 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 - The route from cascode_divider to pa_stage's vcas pin is not drawn; the macro level carries it as
   an estimated 0.5 nH. pa_stage holds the cascode's RF ground itself (Cvb behind Rv), so K stays
   above 1 to 20 GHz for routes of 0 to 2 nH (doc/failures.md, entry 50). The divider now has no
-  bypass of its own; its 4.3 kohm source holds vcas's mean within 0.3 mV from idle to +10 dBm
-  (large bench).
+  bypass of its own; its 4.3 kohm source holds vcas's mean at +10 dBm within 0.72 mV of its mean
+  at -20 dBm (large bench).
 - replica_mirror must sit beside pa_stage's CS row, its Mcs row parallel to it (doc/layout.md).
 
 ## Signals

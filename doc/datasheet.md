@@ -17,10 +17,10 @@ Every figure below names its source and its run.
 
 - **extracted**: the drawn core (pa_stage, adaptive_bias, replica_mirror) as Magic extracts it,
   capacitance only, with trim_ladder and cascode_divider as schematics and both networks modelled.
-  Run: `signoff run signoff/aucab.toml --release` in the work tree (2026-12-23; its large bench held
-  +3 dBm for 200 ns, now 240 ns; CI's run with 240 ns agreed to the fourth digit), the bench named in each row, on a part trimmed by the product
-  procedure at 27 C and 3.3 V. signoff's own tables call this mix
-  "schematic", because two leaves are schematics.
+  Run: `signoff run signoff/aucab.toml --release` in the work tree on the release with the
+  shutdown mode (2026-12-23, the enable devices drawn in adaptive_bias and replica_mirror), the
+  bench named in each row, on a part trimmed by the product procedure at 27 C and 3.3 V.
+  signoff's own tables call this mix "schematic", because two leaves are schematics.
 - **model**: the Verilog-A model, fitted at each corner by the model bench of the same run.
 - **schematic**: the leaf schematics alone (named where used).
 
@@ -58,18 +58,18 @@ process with the passives: slow with high resistance and capacitance, fast with 
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Output power from +3 dBm available | 13.44 | 15.70 | 16.94 | dBm | extracted | function bench |
-| PAE at 12 dBm output, all supplies, five corners | 26.42 | 28.11 | 30.20 | % | extracted | large bench |
+| Output power from +3 dBm available | 13.39 | 15.69 | 16.93 | dBm | extracted | function bench |
+| PAE at 12 dBm output, all supplies, five corners | 26.42 | 28.11 | 30.18 | % | extracted | large bench |
 | PAE at 12 dBm output, worst over every run (ss, 85 C, 3.6 V, high passives) | 24.29 | | | % | extracted | large bench, row pae_ss_hot_3v6 |
-| Available input for 12 dBm output | -3.50 | -2.76 | -0.72 | dBm | extracted | large bench |
-| Compression at 12 dBm output (negative is expansion) | -1.39 | -1.32 | -0.40 | dB | extracted | large bench |
-| Small-signal gain, S21 | 11.90 | 13.50 | 15.17 | dB | extracted | sp bench |
-| Output power at +10 dBm available | 14.44 | 16.69 | 17.93 | dBm | extracted | large bench |
-| OP1dB | 13.55 | 15.94 | 17.00 | dBm | model | model bench |
+| Available input for 12 dBm output | -3.50 | -2.76 | -0.66 | dBm | extracted | large bench |
+| Compression at 12 dBm output (negative is expansion) | -1.40 | -1.32 | -0.41 | dB | extracted | large bench |
+| Small-signal gain, S21 | 11.89 | 13.50 | 15.16 | dB | extracted | sp bench |
+| Output power at +10 dBm available | 14.39 | 16.67 | 17.92 | dBm | extracted | large bench |
+| OP1dB | 13.49 | 15.92 | 17.00 | dBm | model | model bench |
 | PAE at 6 dBm output | 11.72 | 12.76 | 13.90 | % | model | model bench |
-| Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.907 | 3.93 | 4.048 | mA | extracted | idle bench |
+| Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Model output at the core's 12 dBm point, error | 0.013 | 0.080 | 0.181 | dB | model against extracted | model bench |
+| Model output at the core's 12 dBm point, error | 0.013 | 0.080 | 0.183 | dB | model against extracted | model bench |
 | Off current (vdd and drain feed), en low | 0.20 | 0.66 | 5.07 | nA | extracted | off bench |
 | Wake time from en rising | 0.31 | 0.39 | 0.46 | us | extracted | off bench |
 
@@ -95,14 +95,14 @@ give 16.3 mA at tt (large bench, extracted); the bench does not split that curre
 
 | parameter | max | reason |
 |---|---|---|
-| Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.19 V at +10 dBm (ss_cold). |
-| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.580 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
+| Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.20 V at +10 dBm (ss_cold). |
+| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.570 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
 | Code pins and en | vdd | The switches and the enable's inverters are thick-oxide devices driven between 0 and vdd. |
 | Available input power while en changes | none (drive off) | en switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (review runs on the schematic, R31). With en settled low, +3 dBm is within every rating (off bench rows, extracted). |
 | Temperature | 85 C | The highest temperature simulated. |
 
 Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
-and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.65 V gate to drain and 5.65 V
+and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.66 V gate to drain and 5.65 V
 drain to source (ff_cold; large bench, extracted).
 
 ## Operating conditions
@@ -123,22 +123,22 @@ drain to source (ff_cold; large bench, extracted).
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Small-signal gain S21 at 2.45 GHz | 11.90 | 13.50 | 15.17 | dB | extracted | sp bench |
+| Small-signal gain S21 at 2.45 GHz | 11.89 | 13.50 | 15.16 | dB | extracted | sp bench |
 | Input return loss at 2.45 GHz | 10.7 | 16.5 | 16.5 | dB | extracted | sp bench (its S-parameter file) |
 | Output return loss at 2.45 GHz | 4.0 | 5.8 | 10.2 | dB | extracted | sp bench (its S-parameter file) |
-| Least Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.588 | 1.883 | 2.212 | | extracted | sp bench |
+| Least Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.589 | 1.884 | 2.213 | | extracted | sp bench |
 | Greatest abs(delta), 0.5 to 20 GHz | 0.9978 | 0.9983 | 0.9986 | | extracted | sp bench |
-| Least K at code 1111, 0.5 to 10 GHz | 1.530 | 1.766 | 2.043 | | extracted | sp bench |
-| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.519 | 1.662 | 1.807 | | extracted | sp bench |
-| Output power from +3 dBm available | 13.44 | 15.70 | 16.94 | dBm | extracted | function bench |
-| Available input for 12 dBm output | -3.50 | -2.76 | -0.72 | dBm | extracted | large bench |
+| Least K at code 1111, 0.5 to 10 GHz | 1.530 | 1.766 | 2.044 | | extracted | sp bench |
+| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.519 | 1.661 | 1.806 | | extracted | sp bench |
+| Output power from +3 dBm available | 13.39 | 15.69 | 16.93 | dBm | extracted | function bench |
+| Available input for 12 dBm output | -3.50 | -2.76 | -0.66 | dBm | extracted | large bench |
 | PAE at 12 dBm output | 26.42 | 28.11 | 30.20 | % | extracted | large bench |
 | PAE at 12 dBm output, ss_hot at 3.6 V | | 24.29 | | % | extracted | large bench |
-| Compression at 12 dBm output | -1.39 | -1.32 | -0.40 | dB | extracted | large bench |
-| Greatest gain expansion over the sweep | 0.54 | 1.36 | 1.42 | dB | extracted | large bench |
-| Output power at +10 dBm available | 14.44 | 16.69 | 17.93 | dBm | extracted | large bench |
+| Compression at 12 dBm output | -1.40 | -1.32 | -0.41 | dB | extracted | large bench |
+| Greatest gain expansion over the sweep | 0.55 | 1.36 | 1.42 | dB | extracted | large bench |
+| Output power at +10 dBm available | 14.39 | 16.67 | 17.92 | dBm | extracted | large bench |
 | Output network efficiency at 12 dBm output | 87.7 | 89.0 | 90.0 | % | extracted | large bench |
-| OP1dB | 13.55 | 15.94 | 17.00 | dBm | model | model bench |
+| OP1dB | 13.49 | 15.92 | 17.00 | dBm | model | model bench |
 | PAE at 6 dBm output | 11.72 | 12.76 | 13.90 | % | model | model bench |
 
 K stays above 1 and abs(delta) below 1 at every frequency from 0.5 to 20 GHz, with the route from
@@ -151,17 +151,17 @@ everything at both ports.
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Idle drain current after trim, 9 points (3.0, 3.3, 3.6 V by -40, 27, 85 C) at tt, ss_cold, ff_cold | 3.907 | 3.93 | 4.048 | mA | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.866 | | 4.107 | mA | extracted | idle bench |
-| Untrimmed idle drain current, code 1000 | 3.862 | 3.928 | 3.929 | mA | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean | 2.9 | | 4.0 | % | extracted | idle bench |
+| Idle drain current after trim, 9 points (3.0, 3.3, 3.6 V by -40, 27, 85 C) at tt, ss_cold, ff_cold | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.885 | | 4.095 | mA | extracted | idle bench |
+| Untrimmed idle drain current, code 1000 | 3.862 | 3.927 | 3.927 | mA | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean | 2.6 | | 3.5 | % | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Rise of the CS gate's mean from RF off to +3 dBm | 57.9 | 96.8 | 136.3 | mV | extracted | function bench |
-| Replica follower loop phase margin | 71.2 | 71.7 | 72.1 | deg | extracted | loop bench |
-| Start-up settling from a 1 us supply ramp, to 5 % | 1.07 | 1.09 | 1.10 | us | extracted | startup bench |
-| Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.2 | | 11.1 | mV | extracted | idle bench |
-| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 0.94 | 1.26 | 1.580 | V | extracted | large bench |
-| vcas's mean, idle to +10 dBm, change | | | 0.3 | mV | extracted | large bench |
+| Rise of the CS gate's mean from RF off to +3 dBm | 58.3 | 97.3 | 136.8 | mV | extracted | function bench |
+| Replica follower loop phase margin | 71.2 | 71.8 | 72.2 | deg | extracted | loop bench |
+| Start-up settling from a 1 us supply ramp, to 5 % | 1.06 | 1.08 | 1.12 | us | extracted | startup bench |
+| Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.1 | | 11.0 | mV | extracted | idle bench |
+| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 0.93 | 1.25 | 1.570 | V | extracted | large bench |
+| vcas's mean, +10 dBm against -20 dBm, change | | | 0.72 | mV | extracted | large bench |
 | Drain current at +10 dBm available, mean and rms | | 29.8, 42.9 | 34.0, 49.3 | mA | extracted | large bench |
 
 ### Shutdown
@@ -206,12 +206,12 @@ The code table at 27 C and 3.3 V, tt (idle bench, extracted):
 
 | code | 0000 | 0001 | 0010 | 0011 | 0100 | 0101 | 0110 | 0111 |
 |---|---|---|---|---|---|---|---|---|
-| idle drain current, mA | 2.613 | 2.778 | 2.942 | 3.107 | 3.271 | 3.436 | 3.601 | 3.765 |
+| idle drain current, mA | 2.611 | 2.776 | 2.940 | 3.105 | 3.269 | 3.434 | 3.598 | 3.763 |
 | **code** | **1000** | **1001** | **1010** | **1011** | **1100** | **1101** | **1110** | **1111** |
-| idle drain current, mA | 3.930 | 4.095 | 4.260 | 4.425 | 4.590 | 4.755 | 4.920 | 5.085 |
+| idle drain current, mA | 3.928 | 4.093 | 4.258 | 4.423 | 4.587 | 4.753 | 4.918 | 5.083 |
 
 One code step is 0.165 mA (4.1 % of 4 mA), so the trimmed current is within 2.1 % of 4 mA at 27 C
-and 3.3 V. The range at tt, 2.61 to 5.09 mA, runs from 35 % under to 27 % over 4 mA. Every corner and
+and 3.3 V. The range at tt, 2.61 to 5.08 mA, runs from 35 % under to 27 % over 4 mA. Every corner and
 each of the 20 mismatch samples at tt, ss_cold and ff_cold was trimmed (idle bench). Trimmed codes
 were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
@@ -242,10 +242,10 @@ doc/model_sweeps.md its sweeps at all sixteen codes.
 
 | model figure, trimmed code, fitted at each corner | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| Output power from +3 dBm available | 13.56 | 15.78 | 16.98 | dBm | model bench |
-| Small-signal gain | 11.60 | 13.25 | 14.91 | dB | model bench |
-| PAE at 12 dBm output | 26.37 | 28.29 | 30.32 | % | model bench |
-| Error at the core's 12 dBm point | 0.013 | 0.080 | 0.181 | dB | model bench |
+| Output power from +3 dBm available | 13.51 | 15.77 | 16.97 | dBm | model bench |
+| Small-signal gain | 11.59 | 13.24 | 14.90 | dB | model bench |
+| PAE at 12 dBm output | 26.39 | 28.30 | 30.31 | % | model bench |
+| Error at the core's 12 dBm point | 0.013 | 0.080 | 0.183 | dB | model bench |
 
 ## Electromigration
 

@@ -88,9 +88,10 @@ stiffer, 18.4 kohm in all (180 uA and 0.59 mW at tt, 4.3 kohm seen from vcas), w
 than before out of the 58 mW that the part takes at the 12 dBm point, about 0.3 point of PAE by
 that count; the run's worst PAE at ff_hot went from 26.99 to 26.42 %, with the redrawn pa_stage
 in the same step. It has no MIM of its own: pa_stage's Cvb is the cascode's RF ground (R20), and
-behind Rv it also filters vcas. With the large bench's reltol of 1e-4, vcas's mean moves by at most
-0.3 mV from idle to +10 dBm (large bench, every corner); doc/sweeps.md has the run that found what
-moved it.
+behind Rv it also filters vcas. With the large bench's reltol of 1e-4, vcas's mean at +10 dBm is
+within 0.72 mV of its mean at -20 dBm (ss_cold the most; large bench of the release with the
+shutdown mode, every corner); doc/sweeps.md has the run that found what moved it. The shutdown
+mode's pMOS header now sits at the top of the string (see Shutdown below).
 
 ## adaptive_bias
 
