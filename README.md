@@ -10,18 +10,19 @@ tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at e
 static enable pin, en, turns the macro off to a few nanoamperes between bursts and back on within
 half a microsecond.
 
-**Status: built to the specification; first release cut.** pa_stage, adaptive_bias and replica_mirror
-are laid out by one Magic script, clean in DRC and LVS, and every bench simulates their extraction;
-trim_ladder and cascode_divider stay schematics, and the networks are modelled. The cascode has its
-own RF ground inside pa_stage, so K holds to 20 GHz with the route to the divider modelled, and the
-stresses are read after vcas has settled under drive. A Verilog-A model (OpenVAF), fitted at every
-corner on the extracted core, carries the power sweeps. `signoff run --release` was run on both
-configurations: `aucab_core` ends in SIGNOFF PASS, and `aucab` in SIGNOFF OPEN, with
-nothing open but the two project rows on the CS device's gate stress at +10 dBm, which three
-recorded attempts show out of reach (`signoff/pending`, doc/r3_attempts). signoff lets such rows
-stand at a release but does not call that run signed off. For them the absolute-maximum input is
-+3 dBm. The
-datasheet is [doc/datasheet.md](doc/datasheet.md).
+**Status: built to the specification, with a shutdown mode; second release cut.** pa_stage,
+adaptive_bias and replica_mirror are laid out by one Magic script, clean in DRC and LVS, and every
+bench simulates their extraction; trim_ladder and cascode_divider stay schematics, and the networks
+are modelled. The cascode has its own RF ground inside pa_stage, so K holds to 20 GHz with the route
+to the divider modelled, and the stresses are read after vcas has settled under drive. A static
+enable pin, en, stops every bias path (the off bench holds the off current, the wake and the
+stresses with en low at every corner). A Verilog-A model (OpenVAF), fitted at every corner on the
+extracted core, carries the power sweeps. `signoff run --release` was run on both configurations:
+`aucab_core` ends in SIGNOFF PASS, and `aucab` in SIGNOFF OPEN, with nothing open but the two
+project rows on the CS device's gate stress at +10 dBm, which three recorded attempts show out of
+reach (`signoff/pending`, doc/r3_attempts). signoff lets such rows stand at a release but does not
+call that run signed off. For them the absolute-maximum input is +3 dBm. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -49,12 +50,10 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 From `signoff run --release` on `signoff/aucab.toml` and `signoff/aucab_core.toml` in the work tree
-(2026-12-23), the tables `build/signoff/*/spec/table.md` of that run; the large bench then held
-+3 dBm for 200 ns, where it now holds it 240 ns. `.ci/run` on a fresh clone of the last commit that changed code
-gave the same figures to the fourth digit (31 minutes on 8 cores, sharing them with other runs). Source: **extracted**
-means the three drawn leaves as Magic extracts them (capacitance only, fingers merged) with
-trim_ladder and cascode_divider as schematics; the models' tables say "schematic" for such a mix.
-The worst corner is named.
+(2026-12-23, the release with the shutdown mode), the tables `build/signoff/*/spec/table.md` of that
+run. Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
+fingers merged) with trim_ladder and cascode_divider as schematics; the models' tables say
+"schematic" for such a mix. The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
@@ -159,9 +158,9 @@ code (doc/model.md). The model bench fits it at each corner from its own runs of
 and compares it at the 12 dBm point: within 0.18 dB at every corner (model against extracted, model
 bench of the run above). `model/corners.spice` holds the five fitted parameter sets, and `make
 model-sweeps` runs them at all sixteen codes (doc/model_sweeps.md); `doc/model_plot.py` draws the
-plot below from that run. The sweeps, the cards and the plot are from the core before the changes
-of this release (Cvb, the stiff divider, the wider straps) and were not rerun; the model bench,
-which refits at every run, is.
+plot below from that run. The sweeps, the cards and the plot are from the core before Cvb, the
+stiff divider, the wider straps and the shutdown mode, and were not rerun; the model bench, which
+refits at every run, is. The model has the macro's en pin (doc/model.md).
 
 ![Model against the extracted core at tt](doc/model_vs_core.png)
 

@@ -221,7 +221,7 @@ were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners (extracted, large bench)](large_corners.png)
 
-![Model against the extracted core at tt, five codes (make model-sweeps, on the core before this release's changes)](model_vs_core.png)
+![Model against the extracted core at tt, five codes (make model-sweeps, on the core before the first release's changes and the shutdown mode)](model_vs_core.png)
 
 ![S-parameters, K and abs(delta) against frequency at the five corners (extracted, sp bench)](sparams.png)
 
