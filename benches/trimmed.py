@@ -135,6 +135,15 @@ def staircase(wave, params, steps_dbm):
         step_start = stop
 
 
+def stress_waves(wave):
+    """The voltage across each rated terminal pair, by the names of STRESS_LIMIT_V: the CS device's own
+    gate (behind pa_stage's series Rgs), M1's, and the CG's on its gate bus cg (behind Rv)."""
+    gate, cs_drain, drain = wave["v(xdut.xcore.xpa.gi)"], wave["v(xdut.xcore.xpa.x)"], wave["v(drain_net)"]
+    m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
+    return {"cs_vgs": gate, "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
+            "cg_vgd": wave["v(xdut.xcore.xpa.cg)"] - drain, "cg_vds": drain - cs_drain}
+
+
 def large_steps(folder, params):
     """The large deck's staircase, step by step (also the model bench's transistor data). Every figure of
     a step, its peak stresses too, is read in the step's window, after vcas and the gate have settled."""
@@ -142,13 +151,9 @@ def large_steps(folder, params):
     time = wave["time"]
     supplies = _supplies(wave)
     cs_drain = wave["v(xdut.xcore.xpa.x)"]
-    gate = wave["v(xdut.xcore.xpa.gi)"]  # the CS device's own gate, behind pa_stage's series Rgs
-    drain, vcas = wave["v(drain_net)"], wave["v(xdut.vcas)"]
-    cascode_gate = wave["v(xdut.xcore.xpa.cg)"]  # the CG gate bus, behind pa_stage's Rv from the vcas pin
+    vcas = wave["v(xdut.vcas)"]
     drain_current = -wave["i(vsense)"]  # from the drain feed, through match_out, into the drain pin
-    m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
-    stresses = {"cs_vgs": gate, "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
-                "cg_vgd": cascode_gate - drain, "cg_vds": drain - cs_drain}
+    stresses = stress_waves(wave)
     rows = []
     for pin_dbm, start, stop in staircase(wave, params, LARGE_STEPS_DBM):
         pout_w = rf.pout_w(time, wave["v(load)"], start, stop)
@@ -241,10 +246,7 @@ def post_off(folder, params, _log, ctx):
                "vcas_off_v": rf.mean_over(time, wave["v(xdut.vcas)"], (off_from + off_to) / 2, off_to)}
     # the burst: peaks over all of it, edges too; the last 100 ns at full level against the 100 ns before
     burst_from, full_to = params["trf"], params["trf"] + 10e-9 + params["trf_hold"]
-    m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
-    gate_cs, cs_drain, drain = wave["v(xdut.xcore.xpa.gi)"], wave["v(xdut.xcore.xpa.x)"], wave["v(drain_net)"]
-    stresses = {"cs_vgs": gate_cs, "cs_vgd": gate_cs - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
-                "cg_vgd": wave["v(xdut.xcore.xpa.cg)"] - drain, "cg_vds": drain - cs_drain}
+    stresses = stress_waves(wave)
     burst = (time >= burst_from) & (time <= full_to + 10e-9)
     last = (time >= full_to - 100e-9) & (time <= full_to)
     before = (time >= full_to - 200e-9) & (time < full_to - 100e-9)
@@ -255,8 +257,9 @@ def post_off(folder, params, _log, ctx):
         figures[f"off_{name}_peak_v"] = rf.peak_abs(values[burst])
     # the wake
     figures["wake_us"] = 1e6 * bias.wake_s(time, drain_a, gate, params["en_rise"])
-    after = time >= params["tstop"] - 0.1 * (params["tstop"] - params["en_rise"])
-    figures |= {"idle_wake_ma": 1e3 * float(drain_a[after].mean()), "g_wake_v": float(gate[after].mean())}
+    final_from = params["tstop"] - 0.1 * (params["tstop"] - params["en_rise"])
+    figures |= {"idle_wake_ma": 1e3 * rf.mean_over(time, drain_a, final_from, params["tstop"]),
+                "g_wake_v": rf.mean_over(time, gate, final_from, params["tstop"])}
     # the same wake with IREF off while en is low and ramping up beside it (printed, no row)
     deck = folder / "wake_iref.sp"
     text = compose("wake_iref", ctx["header"], ctx["cells"], ctx["code"], ctx["vdd"])
