@@ -51,7 +51,8 @@ call that run signed off. For them the absolute-maximum input is +3 dBm. The dat
 
 From `signoff run --release` on `signoff/aucab.toml` and `signoff/aucab_core.toml` in the work tree
 (2026-12-23, the release with the shutdown mode), the tables `build/signoff/*/spec/table.md` of that
-run. Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
+run. `.ci/run` on a fresh clone of commit 1ca97b0, the last that changed code, with an empty HOME
+gave the same two tables to the last digit (1876 s on 8 cores). Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
 fingers merged) with trim_ladder and cascode_divider as schematics; the models' tables say
 "schematic" for such a mix. The worst corner is named.
 
