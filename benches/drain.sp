@@ -3,8 +3,8 @@
 * so the current is the drain's own admittance; match_out's choke must resonate its susceptance.
 .include ../build/cells/subckt/trim_ladder.spice
 .include ../build/cells/subckt/cascode_divider.spice
-.include ../netlists/aucab.spice
-.include ../netlists/match_in.spice
+.include routed.spice
+.include match_in.spice
 .param code=8
 .param b0='code - 2*floor(code/2)' b1='floor(code/2) - 2*floor(code/4)'
 .param b2='floor(code/4) - 2*floor(code/8)' b3='floor(code/8) - 2*floor(code/16)'
@@ -21,7 +21,7 @@ Ren ens en 1k
 Cen en 0 1p
 Rsrc src 0 50
 xmin src rfin 0 match_in
-xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab
+xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab_routed
 Lchoke feed rfout 1
 Ctest rfout test 1
 Vtest test 0 dc 0 ac 1

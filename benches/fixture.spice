@@ -1,9 +1,9 @@
 * Aucab bench fixture: the part between its two networks, with its reference and code pins.
 * Each deck adds its own supplies (Vdd on vdd, Vfeed on feed), the RF source at src (50 ohm) and
 * the load at load, and sets .param code (0..15).
-.include ../netlists/aucab.spice
-.include ../netlists/match_in.spice
-.include ../netlists/match_out.spice
+.include routed.spice
+.include match_in.spice
+.include match_out.spice
 * code bits, t0 the least significant
 .param b0='code - 2*floor(code/2)' b1='floor(code/2) - 2*floor(code/4)'
 .param b2='floor(code/4) - 2*floor(code/8)' b3='floor(code/8) - 2*floor(code/16)'
@@ -35,9 +35,24 @@ Ren ens en 1k
 Cen en 0 1p
 * the input network from the 50 ohm source node src to the pin
 xmin src rfin 0 match_in
-* the part, its vdd pin behind a 0 V ammeter (the off bench reads the pin's own current)
-Vvdd_pin vdd vdd_pin 0
-xdut rfin rfout vdd_pin 0 iref t0 t1 t2 t3 en aucab
+* The package, none unless a deck sets it after this file. The macro's vss goes down to the board's
+* ground, where the networks' shunt parts, the source, the load and the pins' drivers return, through
+* pkg_lvss and pkg_rvss (0.2 nH and 0.05 ohm: several down-bonds in parallel). vdd comes in through
+* one bond, pkg_lvdd and pkg_rvdd (1 nH and 0.1 ohm, about 1 mm of wire), from a board supply held
+* at AC ground by its decoupling beside the package, so the deck's ideal Vdd stands there. The drain
+* feed reaches rfout through the off-chip choke, and the RF pins' bonds belong to the networks'
+* series and shunt inductors. Each resistance is a 0 V ammeter's current times the resistance, so
+* that 0 is an exact short.
+.param pkg_lvss=0 pkg_rvss=0 pkg_lvdd=0 pkg_rvdd=0
+Vvdd_pin vdd vdd_bond 0
+Hvdd_bond vdd_bond vdd_l Vvdd_pin {pkg_rvdd}
+Lvdd_bond vdd_l vdd_pin {pkg_lvdd}
+Vvss_pin vss_pin vss_l 0
+Lvss_bond vss_l vss_r {pkg_lvss}
+Hvss_bond vss_r 0 Vvss_pin {pkg_rvss}
+
+* the part; the off bench reads the vdd pin's own current at Vvdd_pin
+xdut rfin rfout vdd_pin vss_pin iref t0 t1 t2 t3 en aucab_routed
 * a 0 V ammeter between the drain pin and the output network, for the network's efficiency
 Vsense rfout drain_net 0
 xmout drain_net feed load 0 match_out

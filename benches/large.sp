@@ -33,7 +33,7 @@ Rload load 0 50
 .control
 run
 set filetype=binary
-write large.raw time v(env) v(load) v(drain_net) i(vsense) i(vdd) i(vfeed) v(vdd) v(feed)
+write large.raw time v(env) v(load) v(drain_net) v(vss_pin) i(vsense) i(vdd) i(vfeed) v(vdd) v(feed)
 + v(t0s) v(t0) v(t1s) v(t1) v(t2s) v(t2) v(t3s) v(t3)
 + v(xdut.vcas) v(xdut.xcore.xpa.cg) v(xdut.xcore.g) v(xdut.xcore.xpa.gi) v(xdut.xcore.xpa.x) v(xdut.xcore.xab.a) v(xdut.xcore.xab.d1) v(xdut.xcore.xab.s1)
 .endc

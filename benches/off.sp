@@ -21,6 +21,6 @@ Rload load 0 50
 .control
 run
 set filetype=binary
-write off.raw time v(env) i(vvdd_pin) i(vfeed) v(en) v(xdut.vcas) v(xdut.xcore.g) v(xdut.xcore.vrep)
+write off.raw time v(env) v(vss_pin) i(vvdd_pin) i(vfeed) v(en) v(xdut.vcas) v(xdut.xcore.g) v(xdut.xcore.vrep)
 + v(drain_net) v(xdut.xcore.xpa.cg) v(xdut.xcore.xpa.gi) v(xdut.xcore.xpa.x) v(xdut.xcore.xab.a) v(xdut.xcore.xab.d1) v(xdut.xcore.xab.s1)
 .endc

@@ -26,6 +26,24 @@ let s22_max_20g = vecmax(mag(s_2_2))
 print k_min_20g delta_max_20g s22_max_20g
 set filetype=binary
 write sp.raw s_1_1 s_1_2 s_2_1 s_2_2
+* R25: gain and K to 20 GHz on the package, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH and 0.1 ohm
+alterparam pkg_lvss=0.2n
+alterparam pkg_rvss=0.05
+alterparam pkg_lvdd=1n
+alterparam pkg_rvdd=0.1
+reset
+sp lin 1 2.45g 2.45g
+let gain_package_db = db(s_2_1)
+print gain_package_db
+sp lin 391 0.5g 20g
+let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
+let k_min_package = vecmin(k)
+print k_min_package
+alterparam pkg_lvss=0
+alterparam pkg_rvss=0
+alterparam pkg_lvdd=0
+alterparam pkg_rvdd=0
 * R12: the same at code 1111, a proxy for the bias that drive raises
 alterparam code=15
 reset

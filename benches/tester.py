@@ -76,7 +76,7 @@ Vrf rfsrc 0 0
 Rsrc rfsrc src 50
 xmin src rfin 0 match_in
 * the part
-xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab
+xdut rfin rfout vdd 0 iref t0 t1 t2 t3 en aucab_routed
 * the load: match_out (choke from the feed, L-match) into 50 ohm
 xmout rfout feed load 0 match_out
 Rload load 0 50
@@ -94,8 +94,8 @@ def deck(header, netlist):
     lines = ["* Aucab on the simulated tester",
              f'.include "{header}"',
              f'.include "{netlist}"']
-    for name in ("aucab.spice", "match_in.spice", "match_out.spice"):
-        lines.append(f'.include "{ROOT / "netlists" / name}"')
+    for name in ("routed.spice", "match_in.spice", "match_out.spice"):
+        lines.append(f'.include "{ROOT / "benches" / name}"')
     lines.append(FIXTURE.format(t_settle=T_SETTLE, t_code=T_CODE, t_ramp=T_RAMP))
     return "\n".join(lines)
 

@@ -137,10 +137,11 @@ def staircase(wave, params, steps_dbm):
 
 def stress_waves(wave):
     """The voltage across each rated terminal pair, by the names of STRESS_LIMIT_V: the CS device's own
-    gate (behind pa_stage's series Rgs), M1's, and the CG's on its gate bus cg (behind Rv)."""
+    gate (behind pa_stage's series Rgs) against the macro's vss pin, M1's, and the CG's on its gate bus
+    cg (behind Rv)."""
     gate, cs_drain, drain = wave["v(xdut.xcore.xpa.gi)"], wave["v(xdut.xcore.xpa.x)"], wave["v(drain_net)"]
     m1g, m1d, m1s = (wave[f"v(xdut.xcore.xab.{net})"] for net in M1_NETS)
-    return {"cs_vgs": gate, "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
+    return {"cs_vgs": gate - wave["v(vss_pin)"], "cs_vgd": gate - cs_drain, "m1_vgs": m1g - m1s, "m1_vgd": m1g - m1d,
             "cg_vgd": wave["v(xdut.xcore.xpa.cg)"] - drain, "cg_vds": drain - cs_drain}
 
 

@@ -23,7 +23,6 @@ T {No bypass here: pa_stage's Cvb (10.9 pF behind Rv) is the CG's
 RF ground. Under drive the CG's gate charge pulls vcas down 12 to
 24 mV when +10 dBm starts, and it settles with tau 46 ns (ff_hot)
 to 77 ns (ss_hot); a Cb here would double tau (hold runs, schematic)} 420 520 0 0 0.25 0.25 {}
-T {Cw_vcas 50f: route to both CG gates (estimate)} 420 620 0 0 0.25 0.25 {}
 N 0 -220 0 -120 {lab=vdd}
 N -200 -170 0 -170 {lab=vdd}
 N -320 -90 -240 -90 {lab=en}
@@ -40,7 +39,6 @@ N 0 270 0 290 {lab=t3}
 N 0 350 0 370 {lab=t4}
 N 0 430 0 450 {lab=vcas}
 N 0 440 360 440 {lab=vcas}
-N 360 440 360 470 {lab=vcas}
 N 0 510 0 530 {lab=b1}
 N 0 590 0 610 {lab=b2}
 N 0 670 0 690 {lab=b3}
@@ -49,8 +47,6 @@ N 0 830 0 850 {lab=b5}
 N 0 910 0 930 {lab=b6}
 N 0 990 0 1010 {lab=b7}
 N 0 1070 0 1120 {lab=vss}
-N 360 530 360 1120 {lab=vss}
-N 0 1120 360 1120 {lab=vss}
 N -20 80 -60 80 {lab=vss}
 N -20 160 -60 160 {lab=vss}
 N -20 240 -60 240 {lab=vss}
@@ -93,4 +89,3 @@ C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R10 W=5.73 L=23.6 model=res_hig
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R11 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=R12 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R13 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/capa.sym} 360 500 0 0 {name=Cw_vcas value=50f}

@@ -5,7 +5,8 @@
 *   iref   10 uA from the bench, into an nMOS diode in trim_ladder
 *   t0..t3 static trim code, 0 or vdd, t0 the least significant bit
 *   en     static enable, 0 or vdd: high is on, low turns the macro off to leakage
-* One ground, vss, taps the substrate.
+* One ground, vss, taps the substrate. Only the kit's devices and the project's cells: the route from
+* the divider to vcas is the benches' (benches/routed.spice).
 .include aucab_core.spice
 .subckt aucab rfin rfout vdd vss iref t0 t1 t2 t3 en
 * drawn core: gain stage, adaptive bias, replica mirror
@@ -13,8 +14,5 @@ xcore rfin rfout vcas ibias en vdd vss aucab_core
 * trimmed reference: ibias = IREF x k(code), cut while en is low
 xtrim iref t0 t1 t2 t3 en ibias vdd vss trim_ladder
 * cascode gate divider; its header opens while en is low, and vcas falls to vss
-xdiv en vdd vdiv vss cascode_divider
-* route from the divider to the core's vcas pin: not drawn, and Magic extracts no inductance, so it is
-* an estimate, 0.5 nH (about 0.5 mm of line); pa_stage's own Cvb and Rv keep K above 1 for 0 to 2 nH
-Lvcas vdiv vcas 0.5n
+xdiv en vdd vcas vss cascode_divider
 .ends aucab

@@ -6,8 +6,8 @@
 * pa_idle.sp says.
 .include ../../build/blocks/pa_header.spice
 .include ../../build/blocks/pa_cells.spice
-.include ../../netlists/match_in.spice
-.include ../../netlists/match_out.spice
+.include ../match_in.spice
+.include ../match_out.spice
 .param vg=0.797 rise=0 pin_dbm=0
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}

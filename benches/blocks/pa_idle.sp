@@ -9,8 +9,8 @@
 * (the three settings of the project's .spiceinit; the kit's models need hsa). Figures print as name = value.
 .include ../../build/blocks/pa_header.spice
 .include ../../build/blocks/pa_cells.spice
-.include ../../netlists/match_in.spice
-.include ../../netlists/match_out.spice
+.include ../match_in.spice
+.include ../match_out.spice
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}
 Xdiv vdd vdd vcas 0 cascode_divider

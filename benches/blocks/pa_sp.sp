@@ -4,8 +4,8 @@
 * from pa_idle.sp. Run from benches/blocks as pa_idle.sp says.
 .include ../../build/blocks/pa_header.spice
 .include ../../build/blocks/pa_cells.spice
-.include ../../netlists/match_in.spice
-.include ../../netlists/match_out.spice
+.include ../match_in.spice
+.include ../match_out.spice
 .param vg=0.797
 Vfeed feed 0 {vdd}
 Vdd vdd 0 {vdd}

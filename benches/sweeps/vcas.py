@@ -2,7 +2,7 @@
 """vcas sweep of review finding R4: headroom at ss_cold against the CS drain's stress at ff_hot.
 
 For each vcas (a fraction of VDD, from an ideal source) the schematic of pa_stage with the
-product networks (netlists/match_in.spice, netlists/match_out.spice) is driven by a 50 ohm CW
+product networks (benches/match_in.spice, benches/match_out.spice) is driven by a 50 ohm CW
 source at 2.45 GHz, gate at the 4 mA idle voltage of that corner and vcas plus the adaptive-bias
 stand-in of loadline.py (+0/+50/+80 mV as drive rises):
 
@@ -42,7 +42,7 @@ def main():
     ks = [float(x) for x in args.k.split(",")]
     bench = Bench(args.run)
     nets = bench.run / "networks.spice"
-    nets.write_text((ROOT / "netlists/match_in.spice").read_text() + (ROOT / "netlists/match_out.spice").read_text())
+    nets.write_text((ROOT / "benches/match_in.spice").read_text() + (ROOT / "benches/match_out.spice").read_text())
     cold = [SS_DBM] + list(range(-8, 4))
     hot = [SS_DBM] + list(range(-8, 4)) + [6, 8, 10]
     print("# vcas sweep (R4), schematic pa_stage, product networks, vcas ideal at k x VDD")

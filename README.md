@@ -230,7 +230,7 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 | leaf schematics (xschem, drawn by hand) and symbols | `cells/*.sch`, `cells/*.sym` |
 | layout of the drawn core | `layout/aucab_core.tcl` (one Magic script) |
 | SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro) |
-| networks (modelled) | `netlists/match_in.spice`, `netlists/match_out.spice` |
+| networks (modelled) | `benches/match_in.spice`, `benches/match_out.spice` |
 | benches | `benches/*.sp` (plain decks; the shutdown mode's are `off.sp`, `off_sp.sp` and `wake_iref.sp`), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure and its command line), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |

@@ -63,7 +63,7 @@ Run 3, `python3 benches/sweeps/loadline.py` (defaults: the chosen vcas, 8/13 = 0
 | 110 | 3.83 | 1.06 | 0.47 | 6.69 | 87.6 | 12.85 | 1.38 (ff_cold) | -0.81 | 0.19 | 14.19 | 0.393 | 39.9 | 31.2 | 30.4 | 32.1 | 15.37 |
 | 120 | 3.87 | 0.98 | 0.48 | 6.71 | 86.6 | 13.08 | 1.38 (ff_cold) | -0.78 | 0.25 | 13.98 | 0.398 | 38.8 | 31.9 | 31.0 | 32.9 | 15.25 |
 
-**Chosen: R_L = 90 ohm** (netlists/match_out.spice: Lch 3.78 nH, Cout 1.295 pF; match_in.spice:
+**Chosen: R_L = 90 ohm** (benches/match_out.spice: Lch 3.78 nH, Cout 1.295 pF; match_in.spice:
 Cs 0.461 pF, Lin 6.66 nH). Every load line from 60 to 120 ohm keeps compression at ss_cold far
 inside 1 dB (0.25 dB at most with no rise), so that criterion does not bind; PAE at ff_cold and
 ff_hot and gain at ss_hot rise with R_L all the way. What falls is the ss_cold headroom: OP1dB
