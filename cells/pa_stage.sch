@@ -106,5 +106,15 @@ at ff_cold for any route, where 0.1 nH and no Rv gave -4.9} 380 240 0 0 0.2 0.2 
 C {sky130_fd_pr/res_high_po.sym} 620 100 3 0 {name=Rv W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l9 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 160 0 0 {name=Cvb W=30 L=30 MF=6 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 650 190 0 0 {name=l10 lab=vss}
+N 650 190 650 210 {lab=vb}
+C {devices/lab_pin.sym} 650 200 0 0 {name=l10 lab=vb}
+C {sky130_fd_pr/res_high_po.sym} 650 240 0 0 {name=Rd W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=10}
+C {devices/lab_pin.sym} 650 270 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 630 240 0 0 {name=l41 lab=vss}
+T {Rd W 5.73 L 0.51, ten in parallel: 10 ohm in Cvb's return.
+A bond inductance in vss sits in the CG gate's path to the
+load's ground and makes the stage unstable (R25). 10 ohm takes
+the largest stable ground inductance from under 0.025 to
+0.075 nH at ff_cold for 0.8 dB of output at ss_hot; more
+damping costs the function row (doc/r25_attempts)} 680 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 665 100 1 0 {name=l11 lab=cg}
