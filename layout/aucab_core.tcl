@@ -71,7 +71,8 @@ proc draw_pa_stage {outdir} {
     load pa_stage
 
     # Origins: CS main device, CG rows (pitch 10), the d strap right of the
-    # rows, the cg bus right of it, then Cvb
+    # rows, the cg bus right of it, then Cvb, which stands on Rd along the
+    # bottom edge, and the d bar over Cvb
     set xc 52.5
     set yc 5.0
     set xg [expr {$xc + 0.14}]
@@ -80,6 +81,8 @@ proc draw_pa_stage {outdir} {
     set xq [expr {$xd + 10.8}]
     set xv [expr {$xq + 4.46}]
     set right [expr {$xv + 93.6}]
+    set ycap 5.0
+    set ybar [expr {$ycap + 67.5}]
 
     # Strap widths follow the kit's current limits at 90 C, from its
     # technology LEF: 2.8 mA/um average and 6.1 rms on met1 and met2, 6.8 and
@@ -88,7 +91,7 @@ proc draw_pa_stage {outdir} {
     # 49.5 mA rms, and every strap carries its share at least 1.5 times over
 
     # RF ground: 4 um of met2 and met3 (38 mA) under the CS sources, on to
-    # Rv's ring and Cvb (below)
+    # Rv's ring and Rd (below)
 
     # CS: 80 unit fingers in one row with a tied-off nf 2 dummy at each end,
     # sharing its guard ring. All three are drawn as the replica draws them
@@ -225,15 +228,16 @@ proc draw_pa_stage {outdir} {
     # met2, over which the gate straps pass to the cg bus, and its met4 keeps
     # 0.4 um from Cf's bottom-plate contact. Via3 fields stay apart from the
     # buses' stacked via2 and via3, since Magic cuts them on another grid
-    rect metal3 $xd [lindex $dbus 0] [expr {$xd + 4.0}] 73.0
-    rect metal3 $xd 64.0 [expr {$xd + 6.0}] 73.0
-    rect metal3 $xd 67.5 $right 73.0
+    set top [expr {$ybar + 5.5}]
+    rect metal3 $xd [lindex $dbus 0] [expr {$xd + 4.0}] $top
+    rect metal3 $xd 64.0 [expr {$xd + 6.0}] $top
+    rect metal3 $xd $ybar $right $top
     rect metal4 $xd [lindex $dbus 2] [expr {$xd + 3.0}] 66.0
-    rect metal4 [expr {$xd + 0.42}] 64.0 [expr {$xd + 6.0}] 73.0
-    rect metal4 [expr {$xd + 0.42}] 67.5 $right 73.0
+    rect metal4 [expr {$xd + 0.42}] 64.0 [expr {$xd + 6.0}] $top
+    rect metal4 [expr {$xd + 0.42}] $ybar $right $top
     rect via3 [expr {$xd + 0.6}] [expr {[lindex $dbus 2] + 0.1}] [expr {$xd + 2.9}] 61.4
-    rect via3 [expr {$xd + 0.6}] 64.1 [expr {$xd + 5.5}] 72.9
-    rect via3 [expr {$xd + 6.0}] 67.6 [expr {$right - 0.1}] 72.9
+    rect via3 [expr {$xd + 0.6}] 64.1 [expr {$xd + 5.5}] [expr {$top - 0.1}]
+    rect via3 [expr {$xd + 6.0}] [expr {$ybar + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
 
     # cg bus: the ten gate straps run on under the d strap, 0.5 um wide
     # there, to a bus on met1 to met4, which meets the top plates of Cvb over
@@ -249,23 +253,56 @@ proc draw_pa_stage {outdir} {
     rect via3 [expr {$xq + 1.36}] [expr {$ybus1 + 0.1}] [expr {$xq + 2.9}] [expr {$ybus2 - 0.1}]
     rect metal4 [expr {$xq + 1.26}] $ybus1 [expr {$xv + 0.5}] $ybus2
 
+    # li under the bus and the gate straps, tied to vb at the top of the bus.
+    # Whatever cg couples to vss bypasses Rd, and the li takes the bus's and
+    # straps' 18 fF to the substrate over to vb without adding to cg to d
+    rect locali [expr {$xd + 0.46}] 11.0 [expr {$xv - 0.2}] 62.8
+    rect {metal1 metal2} [expr {$xq + 0.2}] 61.7 [expr {$xq + 3.9}] 62.6
+    rect metal3 [expr {$xq + 0.1}] 61.7 $xv [expr {$ycap + 64.92}]
+    rect {mcon via1 via2} [expr {$xq + 0.3}] 61.8 [expr {$xq + 3.8}] 62.5
+
     # Cvb: six units in two rows right of the cg bus. Each unit turns its
     # bottom-plate contact outwards (down in the bottom row, up in the top
     # one), so that the top plates meet across the gaps and join on met4
-    # into one plate, and the bottom plates join on met3 at vss
+    # into one plate, and the bottom plates join on met3 into vb, which
+    # reaches down over Rd's upper heads
     foreach k {0 1 2 3 4 5} {
         set row [expr {$k / 3}]
         place cap_mim_m3_1 Cvb_$k 0 0 w 30 l 30
         rotate [expr {$row ? 270 : 90}]
         select cell Cvb_$k
-        move to [um [expr {$xv + 31.6 * ($k % 3)}]] [um [expr {33.06 * $row}]]
+        move to [um [expr {$xv + 31.6 * ($k % 3)}]] [um [expr {$ycap + 33.06 * $row}]]
     }
-    rect metal3 $xv 0 $right 64.92
-    rect metal4 [expr {$xv + 0.395}] 1.855 [expr {$right - 0.395}] 63.065
+    rect metal3 $xv 3.6 $right [expr {$ycap + 64.92}]
+    rect metal4 [expr {$xv + 0.395}] [expr {$ycap + 1.855}] [expr {$right - 0.395}] [expr {$ycap + 63.065}]
+
+    # Rd: ten units side by side in one ring along the bottom edge, under
+    # the bottom-plate contacts of Cvb, since the kit's deck allows no poly,
+    # li or met1 under capm. The lower heads join the RF ground bar (met1 to
+    # met3, 3.2 um, about 0.2 ohm), whose met3 keeps the 0.4 um of wide
+    # metal from vb's. The upper heads rise to vb on met2, with via2 0.36 um
+    # below capm
+    set xr [expr {$xv + 0.4}]
+    set yr 0.5
+    place res_high_po_5p73 Rd $xr $yr l 0.51 nx 10
+    set xend [expr {$xr + 62.165}]
+    set yvss [expr {$yr + 2.67}]
+    rect mcon [expr {$xr + 0.5}] [expr {$yr - 0.085}] [expr {$xr + 62.2}] [expr {$yr + 0.085}]
+    rect metal1 [expr {$xq - 2.6}] 0.0 $xend $yvss
+    rect metal2 [expr {$xq + 3.6}] 0.0 $xend $yvss
+    rect metal3 [expr {$xq - 1.0}] 0.0 $xend $yvss
+    rect metal3 [expr {$xq - 1.0}] 0.0 [expr {$xv - 0.45}] 4.0
+    rect via1 [expr {$xq - 2.5}] 0.1 [expr {$xq - 0.8}] 2.7
+    rect via1 [expr {$xq + 3.7}] 0.1 [expr {$xend - 0.1}] [expr {$yvss - 0.1}]
+    rect via2 [expr {$xq + 3.7}] 0.1 [expr {$xend - 0.1}] [expr {$yvss - 0.1}]
+    rect metal1 [expr {$xr + 0.585}] [expr {$yr + 3.13}] $xend [expr {$yr + 5.175}]
+    rect metal2 [expr {$xr + 0.585}] [expr {$yr + 3.13}] $xend [expr {$ycap + 1.4}]
+    rect via1 [expr {$xr + 0.685}] [expr {$yr + 3.23}] [expr {$xend - 0.1}] [expr {$yr + 5.075}]
+    rect via2 [expr {$xr + 0.685}] [expr {$yr + 3.23}] [expr {$xend - 0.1}] [expr {$ycap + 1.3}]
 
     # Rv below the cg bus: its upper end on the bus, its lower end down to the
-    # vcas pin on met2, under the met3 that joins Cvb's bottom plate to the
-    # RF ground. Its ring goes to the RF ground strap
+    # vcas pin on met2, under the RF ground bar to Rd. Its ring goes to the
+    # RF ground strap
     place res_high_po_5p73 Rv [expr {$xq - 2.935}] 4.865 l 0.51
     rect via1 [expr {$xq + 0.16}] 8.2 [expr {$xq + 3.16}] 9.84
     rect metal2 [expr {$xq + 1.76}] 0 [expr {$xq + 3.26}] 7.6
@@ -274,7 +311,6 @@ proc draw_pa_stage {outdir} {
     rect metal1 [expr {$xq - 2.6}] 2.8 [expr {$xq - 0.7}] 5.01
     rect via1 [expr {$xq - 2.5}] 2.9 [expr {$xq - 0.8}] 3.8
     strap 33.0 0.0 [expr {$xq - 0.5}] 4.0
-    rect metal3 [expr {$xq - 1.0}] 0.0 [expr {$xv + 1.0}] 4.0
 
     # CG and Rf guard rings to vss, down to the left dummy
     rect metal1 [expr {$xg - 0.3}] 9.0 [expr {$xg + 0.3}] 66.96
@@ -380,7 +416,7 @@ proc draw_pa_stage {outdir} {
     tag in metal3 -32.4 48.0 -31.4 52.0 1
     rect metal4 24.0 66.6 26.0 89.9
     tag g metal4 24.0 89.4 26.0 89.9 2
-    tag d metal3 [expr {$right - 0.5}] 67.5 $right 73.0 3
+    tag d metal3 [expr {$right - 0.5}] $ybar $right $top 3
     tag vcas metal2 [expr {$xq + 1.76}] 0.0 [expr {$xq + 3.26}] 0.5 4
     tag vss metal2 60.0 0.0 80.0 1.0 5
     tag cg metal2 [expr {$xq + 0.2}] 30.0 [expr {$xq + 1.2}] 31.0

@@ -36,7 +36,7 @@ GHz. Each finger's via run therefore covers only the end where its strap leaves,
 source met1 sit at opposite ends of each finger, and li over every CG gate screens the drain li from
 the source li. That brought it to 29 fF, and moved about 170 fF onto the CG gate, an AC ground,
 which adds to the drain capacitance that match_out's choke resonates (row drain_cap). The extraction
-of the present cell has 29.6 fF from d to x and 170.7 fF from d to cg.
+of the present cell has 29.6 fF from d to x and 170.6 fF from d to cg.
 
 ### The cascode gate's RF ground
 
@@ -47,10 +47,10 @@ rows, so no gate is more than a few squares of metal from the capacitor (about 0
 straps in parallel). Cvb is six 30 x 30 units in two rows right of the bus. Each unit is turned so
 that its bottom-plate contact faces outwards, down in the bottom row and up in the top row; the
 top plates then meet across the gaps and are joined on met4 into one plate, and the bottom plates
-are joined on met3 into one plate that reaches the RF ground strap at the bottom edge, next to
-the CS sources. Rv stands under the cg bus, its upper end on the bus and its lower end on met2 down
-to the vcas pin at the bottom edge, passing under the met3 that joins Cvb to the RF ground. The
-vcas riser of the first cut (0.8 um of met1, 60 um long) is gone.
+are joined on met3 into one plate, the net vb, which returns to the RF ground through Rd (below).
+Rv stands under the cg bus, its upper end on the bus and its lower end on met2 down to the vcas pin
+at the bottom edge, passing under the RF ground bar that runs on to Rd. The vcas riser of the first
+cut (0.8 um of met1, 60 um long) is gone.
 
 On the extraction, with the straps of the next section, the sp bench gives 15.16 dB and a least K
 of 1.599 at ff_cold, and 11.89 dB and 2.223 at ss_hot, where the first cut gave 15.22 dB and 1.585,
@@ -65,10 +65,56 @@ a d strap 6 um wide rather than 4 added another 3.2 fF, so both were given up.
 Cf stands above the rows with its bottom plate on the top of the d strap, and Rf runs along the top
 of the rows, so f is a short met4 jog. The d strap continues up into a d bar of met3 and met4 that
 runs along the top of Cvb to the d pin at the top right corner. The bar and the taller strap add
-capacitance from d to vss: 53.7 fF in the extraction against 27.0 fF in the first cut. Cin stands
+capacitance from d to the grounds: 53.7 fF to vss in the extraction before Rd, against 27.0 fF in
+the first cut, and 45.2 fF to vss and 10.4 fF to vb with Rd. Cin stands
 left of the arrays, mirrored so that its bottom-plate contact faces the left edge, and Rgs and Rgs2
 are stacked beside the CS gate bar, their rings joined on li. The g pin rises on a 2 um met4 line to
 the top edge.
+
+### Rd, the damping in Cvb's return
+
+Rd is ten res_high_po units of W 5.73 and L 0.51 in parallel (10 ohm at tt) between vb and the RF
+ground. It damps the loop that a bond inductance in vss closes through the CG gate and Cvb. The ten
+units stand side by side in one guard ring along the bottom edge, right of Rv, under the
+bottom-plate contacts of Cvb's lower row. Cvb was raised 5 um to make room, and the d bar and the d
+pin moved up with it, so the outline is unchanged. Rd can't go under the plates, because the kit's
+KLayout deck refuses any poly, li or met1 under capm. The lower heads sit on a 3.2 um RF ground bar
+of met1, met2 and met3 that runs left into the RF ground strap, on met3 over the vcas riser and on
+met1 under it. The upper heads rise on met2 into Cvb's met3 plate, with via2 kept 0.36 um below
+capm. From the kit's sheet resistances the bar adds about 0.2 ohm to Rd's 10, and the loop from
+the plate through Rd and back along the bar stays within 4 um of the plate.
+
+Whatever cg couples to vss bypasses Rd. Cutting the plate from the RF ground moved 506 fF of the
+614 fF that the extraction had from cg to vss over to vb. An li sheet tied to vb at the top of the
+bus now lies under the cg bus and the gate straps, which took another 18 fF. The remaining 89 fF
+is mostly inside the CG rows, about 16 fF a row, between the gate pads and the rows' own guard
+rings. The extracted wiring capacitance (the Cw lines of `build/extracted/merged/pa_stage.spice`)
+before and after Rd:
+
+| pair | before Rd | with Rd |
+|---|---|---|
+| cg to vss | 614.3 fF | 89.3 fF |
+| cg to vb | | 559.3 fF |
+| vb to vss | | 146.4 fF |
+| cg to d | 170.7 fF | 170.6 fF |
+| cg to x | 171.3 fF | 171.3 fF |
+
+The 146 fF from vb to vss lies across Rd and matches its 10 ohm only near 100 GHz.
+
+On the extraction with Rd, the sp bench gives the following (`signoff sim signoff/aucab.toml sp`,
+one corner a run). The package pass puts vss on 0.2 nH and vdd on 1 nH.
+
+| corner | gain | least K to 20 GHz | gain on the package | least K on the package |
+|---|---|---|---|---|
+| ff_cold | 15.05 dB | 1.777 | 14.30 dB | -0.099 |
+| ss_hot | 11.41 dB | 2.625 | 11.31 dB | 0.579 |
+
+The function bench gives 12.38 dBm at ss_hot, above the 12 dBm of its row. On the package the part
+is not yet stable at either corner. The schematic gives a least K of 0.140 at ff_cold on the
+package, so the layout costs about 0.24, and the capacitance left from cg to vss is not the cause.
+On copies of the extracted netlist at ff_cold, moving those 89 fF over to vb raised K on the package
+only from -0.099 to -0.093, dropping the 146 fF from vb to vss gave -0.104, and dropping cg to d and
+cg to x gave -0.301.
 
 ### Straps and current density
 
