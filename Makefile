@@ -13,7 +13,7 @@ DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup crossings plots model-sweeps merge-error clean
+.PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup ground crossings plots model-sweeps merge-error clean
 all: netlists layout extracted model
 
 netlists: $(NETLISTS) $(SUBCKTS)
@@ -91,6 +91,11 @@ loadline:
 
 vcas:
 	$(PYTHON) benches/sweeps/vcas.py
+
+# Least K against the vss bond inductance, as drawn and with the changes tried for R25 (doc/failures.md;
+# about 15 minutes on 8 cores, not run by CI).
+ground: netlists layout extracted model
+	$(PYTHON) benches/sweeps/ground.py
 
 # Power-up and power-down stress at the five corners, from the last signoff run (doc/sweeps.md).
 powerup:
