@@ -16,7 +16,8 @@ let cs_vgd_peak_v = vecmax(abs(v(xdut.xcore.xpa.gi) - v(xdut.xcore.xpa.x)))
 let cs_vds_peak_v = vecmax(abs(v(xdut.xcore.xpa.x)))
 let m1_vgs_peak_v = vecmax(abs(v(xdut.xcore.xab.a) - v(xdut.xcore.xab.s1)))
 let m1_vgd_peak_v = vecmax(abs(v(xdut.xcore.xab.a) - v(xdut.xcore.xab.d1)))
-let cg_vgd_peak_v = vecmax(abs(v(xdut.vcas) - v(drain_net)))
+* the cascode's gate on its bus cg, behind Rv, as the large and off benches read it
+let cg_vgd_peak_v = vecmax(abs(v(xdut.xcore.xpa.cg) - v(drain_net)))
 let cg_vds_peak_v = vecmax(abs(v(drain_net) - v(xdut.xcore.xpa.x)))
 print cs_vgs_peak_v cs_vgd_peak_v cs_vds_peak_v m1_vgs_peak_v m1_vgd_peak_v cg_vgd_peak_v cg_vds_peak_v
 .endc

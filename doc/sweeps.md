@@ -184,3 +184,7 @@ Every peak stays within its rating (1.8 V for the thin-oxide devices; 5.5 V gate
 settles, well above its 0.87 V idle, so a faster supply ramp would be worth a run before it is
 allowed. The other devices of the macro were not watched. This run was not repeated on the core of the first release (Cvb, the stiff
 divider, the wider straps).
+
+The table read the cascode's Vgd on the vcas pin. The deck now reads it on the gate bus cg inside
+pa_stage, behind Rv, as the large and off benches do. At tt on the schematic (code 1000, one run of
+the deck) the two readings differ by 2 mV, 1.361 V on cg against 1.359 V on vcas.
