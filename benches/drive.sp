@@ -17,6 +17,8 @@ Venv env 0 PWL(
 Brf rfsrc 0 V='v(env) * sin(2 * pi * f0 * time)'
 Rsrc rfsrc src 50
 Rload load 0 50
+* reltol as in the large deck, for the CG gate's displacement current (doc/failures.md, 60)
+.option reltol=1e-4
 .tran 2p {tstop} 0 4p
 .control
 run

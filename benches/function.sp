@@ -10,6 +10,8 @@ Vfeed feed 0 {vdd}
 Brf rfsrc 0 V='vemf * min(1, max(0, (time - ton) / tedge)) * sin(2 * pi * f0 * (time - ton))'
 Rsrc rfsrc src 50
 Rload load 0 50
+* reltol as in the large deck, for the CG gate's displacement current (doc/failures.md, 60)
+.option reltol=1e-4
 .tran 2p {tstop} 0 4p
 .control
 run

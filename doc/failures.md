@@ -407,6 +407,23 @@ not above it (row stress_safe).
     +10 dBm with a guard that vcas has settled, and every stress read in a settled window
     (doc/sweeps.md). Runs: development copies of the large deck, then the release run (1.580 V at
     ff_hot).
+
+    Follow-up: the function deck and the sp bench's drive deck still ran at the default reltol, and
+    now set 1e-4 too (before / after below, on the schematic, since pa_stage's layout does not have
+    Rd yet). The change moves the gate's rise under +3 dBm by up to 0.53 mV, Pout by up to
+    0.005 dB and the drive at the 12 dBm point by up to 1.5 mdB, leaves the driven K as it was, and
+    costs 1.5 to 7.6 % more time points in the function deck and 0.2 to 2 % in the drive deck. Runs:
+    `signoff sim signoff/aucab.toml function` and `sp` with `--schematic` at each corner, at b424202
+    and after the change, two at a time on a shared machine (whole run times, trim included).
+
+    | corner | Pout, dBm | gate rise, mV | function run, s | Pin at 12 dBm, dBm | gate at 12 dBm, V | K driven | sp run, s |
+    |---|---|---|---|---|---|---|---|
+    | tt | 15.468 / 15.465 | 99.97 / 99.89 | 45 / 49 | -3.0804 / -3.0804 | 0.85625 / 0.85625 | 1.6424 / 1.6424 | 119 / 121 |
+    | ss_cold | 14.827 / 14.825 | 122.63 / 122.10 | 43 / 48 | -3.4719 / -3.4719 | 0.93740 / 0.93740 | 1.6272 / 1.6272 | 113 / 121 |
+    | ss_hot | 13.052 / 13.052 | 140.37 / 140.20 | 45 / 51 | -0.7306 / -0.7291 | 0.93032 / 0.93026 | 1.7731 / 1.7731 | 98 / 108 |
+    | ff_cold | 16.784 / 16.779 | 59.35 / 59.71 | 38 / 50 | -3.4140 / -3.4141 | 0.80822 / 0.80822 | 1.5056 / 1.5056 | 124 / 125 |
+    | ff_hot | 15.684 / 15.681 | 78.96 / 79.13 | 40 / 46 | -2.4028 / -2.4028 | 0.78654 / 0.78654 | 1.6286 / 1.6286 | 105 / 112 |
+
 61. **The quoted worst PAE was not the worst over the specification's ranges (R21).** README and
     datasheet quoted 26.99 % (ff_hot), the worst of the locked corners, while slow transistors at
     85 C and 3.6 V with high passives give less: the supply costs PAE at a fixed output, and the
