@@ -12,6 +12,9 @@ SUBCKTS   := build/cells/subckt/trim_ladder.spice build/cells/subckt/cascode_div
 DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
+# What the sign-off configurations load: the leaves' netlists, the drawn leaves' layouts and
+# extractions, and the compiled model (signoff/aucab.toml's [spice] osdi).
+SIGNOFF_NEEDS := netlists layout extracted model
 
 .PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup crossings plots model-sweeps merge-error clean
 all: netlists layout extracted model
@@ -63,15 +66,30 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # The main job: the whole amplifier at typical, trimmed; prints Pout, PAE and compression.
-sim: netlists layout extracted
-	$(SIGNOFF) sim signoff/aucab.toml function --corner tt
-	$(SIGNOFF) sim signoff/aucab.toml large --corner tt
+# signoff sim exits 1 when a row that it prints misses its limit (the large bench's R3 rows, out of
+# reach), as well as when a run fails. We fail the job only when a bench did not run to its figures:
+# a crash, a missing file or a figure not printed leaves its rows "not measured". Judging the rows
+# is left to make check.
+MAIN_BENCHES := function large
+sim: $(SIGNOFF_NEEDS)
+	@mkdir -p build/sim
+	@failed=""; \
+	for bench in $(MAIN_BENCHES); do \
+	  status=0; \
+	  $(SIGNOFF) sim signoff/aucab.toml $$bench --corner tt --out build/sim/$$bench > build/sim/$$bench.txt 2>&1 || status=$$?; \
+	  cat build/sim/$$bench.txt; \
+	  if [ $$status -eq 0 ]; then continue; fi; \
+	  if [ $$status -gt 1 ] || ! grep -q '^row ' build/sim/$$bench.txt || grep -q '^row .*, not measured' build/sim/$$bench.txt; then \
+	    failed="$$failed $$bench"; \
+	  fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make sim: no figures from$$failed (build/sim)"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q
 
 # The README's test command: everything CI gates on. Both runs go to the end, then the first failure counts.
-check: netlists layout extracted model test
+check: $(SIGNOFF_NEEDS) test
 	status=0; \
 	$(SIGNOFF) run signoff/aucab_core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/aucab.toml || status=$$?; \

@@ -256,6 +256,13 @@ prints Pout, PAE and compression):
 
     make setup sim
 
+The main job builds what the configuration loads (netlists, layout, extraction and the compiled
+model) and keeps each bench's run in `build/sim/`. It exits 0 once both benches have printed their
+figures, even where a row misses its limit (the large bench's two out-of-reach R3 rows), and fails
+when a bench could not run or left a row without its figure. Judging the rows is the test
+command's job. CI runs the main job once on its clean checkout before `make check`, and fails if
+either fails.
+
 `make check` is the test command itself: netlists from the schematics, the core's layout and
 extraction, the compiled model, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and
 `signoff/aucab.toml`, whole, and the datasheet's plots drawn once into `build/plots`. A release
