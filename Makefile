@@ -112,7 +112,7 @@ vcas:
 
 # Least K against the vss bond inductance, as drawn and with the changes tried for R25 (doc/failures.md;
 # about 15 minutes on 8 cores, not run by CI).
-ground: netlists layout extracted model
+ground: $(SIGNOFF_NEEDS)
 	$(PYTHON) benches/sweeps/ground.py
 
 # Power-up and power-down stress at the five corners, from the last signoff run (doc/sweeps.md).

@@ -11,7 +11,7 @@ Rload load 0 50
 .tran 10n {tstop} 0 20n uic
 .control
 run
-let cs_vgs_peak_v = vecmax(abs(v(xdut.xcore.xpa.gi)))
+let cs_vgs_peak_v = vecmax(abs(v(xdut.xcore.xpa.gi) - v(vss_pin)))
 let cs_vgd_peak_v = vecmax(abs(v(xdut.xcore.xpa.gi) - v(xdut.xcore.xpa.x)))
 let cs_vds_peak_v = vecmax(abs(v(xdut.xcore.xpa.x)))
 let m1_vgs_peak_v = vecmax(abs(v(xdut.xcore.xab.a) - v(xdut.xcore.xab.s1)))

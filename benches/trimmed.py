@@ -395,7 +395,11 @@ def post_sp(folder, _params, log, ctx):
 
 
 POST = {"function": post_function, "large": post_large, "sp": post_sp, "startup": post_startup, "loop": post_loop,
-        "off": post_off}
+        "off": post_off, "large_package": post_large}
+# Benches that run another's deck with the package of the sp bench's second pass (outside CI,
+# benches/package.toml): the macro's vss on 0.2 nH and 0.05 ohm, vdd on 1 nH and 0.1 ohm.
+ON_PACKAGE = {"large_package": "large"}
+PACKAGE_PARAMS = ".param pkg_lvss=0.2n pkg_rvss=0.05 pkg_lvdd=1n pkg_rvdd=0.1"
 
 
 def main():
@@ -416,9 +420,12 @@ def main():
     temp, supply = part.readback["trim"]
     print(f"trim_code = {result.code}\ntrim_drain_ma = {result.drain_ma:.6g}\ntrim_temp_c = {temp:.6g}\ntrim_vdd_v = {supply:.6g}")
     # 2. the plain deck at the chosen code, at this corner
-    deck = folder / f"{bench}.sp"
+    source = ON_PACKAGE.get(bench, bench)
+    deck = folder / f"{source}.sp"
     cells = loop_break(netlist, folder) if bench == "loop" else netlist
-    text = compose(bench, header, cells, result.code, vdd)
+    text = compose(source, header, cells, result.code, vdd)
+    if bench in ON_PACKAGE:
+        text = text.replace("\n.end\n", f"\n{PACKAGE_PARAMS}\n.end\n")
     deck.write_text(text)
     log = run_ngspice(deck, folder)
     # 3. its figures

@@ -201,8 +201,12 @@ configurations, whole), and its figures are on the extracted layout of the three
      - Ideal parts in the SPICE levels (Lvcas in netlists/aucab.spice, Cw_vcas in
        cascode_divider) will fail the macro's LVS.
      - medium
-     - Not fixed yet (build order, step 6): the benches' fixture takes the route and wire loads.
-     - none yet; the macro's LVS against netlists/aucab.spice.
+     - Fixed: netlists/ and the leaves hold only the kit's devices and the project's cells; the
+       networks moved to benches/, and the benches' fixture instantiates the macro's three parts
+       itself (benches/routed.spice) with the route's 0.5 nH and its 50 fF between divider and core.
+     - tests/test_netlists.py (no ideal element in netlists/ or in a leaf schematic; the routed
+       level is netlists/aucab.spice with only the route added); row stability_k_route still reads
+       the route from the fixture (sp bench). The macro's LVS comes with its layout.
    * - R27
      - A separate CS ground cannot exist on one substrate: every guard ring taps it.
      - low

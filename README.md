@@ -187,7 +187,7 @@ doc/r3_attempts, doc/failures.md entries 21 to 23).
 
 One Magic script (`layout/aucab_core.tcl`, `make layout`) draws the three leaves from the kit's
 device generators (doc/layout.md). pa_stage is 20965 um2 (233 x 90 um, with the cascode's own
-10.9 pF bypass), adaptive_bias 4470 um2 and replica_mirror 8493 um2, with 1587, 284 and 818 fF of
+10.9 pF bypass), adaptive_bias 4470 um2 and replica_mirror 8493 um2, with 1770, 284 and 818 fF of
 extracted wiring capacitance (`signoff run signoff/aucab_core.toml`). The straps on the stage's
 drain and source path are sized for the drain current at +10 dBm, each at least 1.5 times under
 the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn from the built GDS by

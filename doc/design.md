@@ -55,7 +55,7 @@ is). pa_stage keeps its ports: the bias around it takes both of its gates to vss
   from 0 to 2 nH, and the gain at ss_hot was 11.96 dB against 12.01 dB (development runs with ideal
   R and C added to the extracted core of the time, doc/failures.md, entry 50). 100 ohm is where the
   gain stops depending on the route; 20 ohm let it move 0.1 dB between 0 and 2 nH. The macro
-  level carries the route as an estimated 0.5 nH (netlists/aucab.spice), so every bench sees it,
+  fixture carries the route as an estimated 0.5 nH (benches/routed.spice), so every bench sees it,
   and the sp bench holds K above 1 to 20 GHz with it (row stability_k_route).
 
 ## Networks and load line

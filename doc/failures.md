@@ -460,3 +460,26 @@ not above it (row stress_safe).
     than the spread of any delay over the corners, so the change was dropped and the datasheet
     requires the drive off while en changes. Runs: scratch copies of the macro's schematics at
     ff_hot, en rising at 3 us with and without +3 dBm.
+
+## The package ground
+
+66. **A bond inductance in vss made the part unstable (R25).** With the macro's vss on L and
+    0.05 ohm to the board's ground, where the networks, the source and the load return, and vdd
+    on 1 nH, least K from 0.5 to 20 GHz fell below 1 with 0.025 nH at ff_cold. Cause: Cvb, the
+    cascode's RF ground, returned to vss, so the bond sat in the cascode gate's path to the
+    load's ground; with the gate on an inductance the cascode shows negative resistance at 5 to
+    10 GHz, and the cascode's junctions add the same path through its body. Fix, in part: Rd,
+    10 ohm of res_high_po in Cvb's return, drawn with Cvb's plate as its own net and an li sheet
+    on that net under the cg bus (cg to vss 614 fF before, 89 fF after). The part is now stable
+    to 0.075 nH at every corner; 0.2 nH, the row stability_k_package, is out of reach with this
+    stage on three recorded attempts (doc/r25_attempts), which each trade the function row at
+    ss_hot for K. Rd costs 0.49 dB of gain and 1.01 dB of output from +3 dBm at ss_hot. Runs:
+    `make ground` on this release's extraction, trimmed. "Before" is the same layout with Cvb's
+    plate on vss, which gives the release's figures at 0 nH:
+
+    | vss bond | 0 | 0.05 | 0.1 | 0.15 | 0.2 | 0.3 | 0.4 | 0.5 nH |
+    |---|---|---|---|---|---|---|---|---|
+    | K before, ff_cold | 1.59 | -0.06 | -0.43 | -0.52 | -0.55 | -0.54 | -0.52 | -0.49 |
+    | K after, ff_cold | 1.78 | 1.92 | 0.53 | 0.08 | -0.10 | -0.23 | -0.27 | -0.28 |
+    | K before, ss_hot | 2.23 | 0.99 | -0.07 | -0.35 | -0.47 | -0.56 | -0.58 | -0.58 |
+    | K after, ss_hot | 2.64 | 2.82 | 1.99 | 1.17 | 0.58 | 0.08 | -0.12 | -0.22 |

@@ -12,7 +12,7 @@ The picture is drawn by `doc/layout_plot.py` (`make plots`) from the GDS of the 
 
 | leaf | size | area | extracted wiring | ports, where they leave |
 |---|---|---|---|---|
-| pa_stage | 233 x 90 um | 20965 um2 | 1587 fF | in left (met3), g top (met4), d right at the top corner (met3), vcas bottom under the cg bus (met2), vss bottom under the CS row (met2) |
+| pa_stage | 233 x 90 um | 20965 um2 | 1770 fF | in left (met3), g top (met4), d right at the top corner (met3), vcas bottom under the cg bus (met2), vss bottom under the CS row (met2) |
 | adaptive_bias | 74.5 x 60 um | 4470 um2 | 284 fF | g bottom (met4), vrep and en left (met2), vdd and vss rails across the top and bottom |
 | replica_mirror | | 8493 um2 | 818 fF | ibias, vcas and en left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
 
