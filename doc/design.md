@@ -58,6 +58,24 @@ is). pa_stage keeps its ports: the bias around it takes both of its gates to vss
   fixture carries the route as an estimated 0.5 nH (benches/routed.spice), so every bench sees it,
   and the sp bench holds K above 1 to 20 GHz with it (row stability_k_route).
 
+- **Addition (R25):** Rd, 10 ohm of res_high_po (ten W 5.73 L 0.51 units in parallel) in Cvb's
+  return to vss. On a package the macro's vss reaches the board's ground, where the networks, the
+  source and the load return, through a bond, and that bond sits in the cascode gate's path to the
+  load's ground. A cascode with an inductive gate shows negative resistance at its drain, and the
+  part as released fell below K = 1 with 0.025 nH at ff_cold. Rd damps that path. It is drawn with
+  Cvb's plate as its own net vb and an li sheet on vb under the cg bus, so that the bus's
+  capacitance to vss fell from 614 to 89 fF, since any undamped capacitance there undoes the
+  fix. With Rd the part is stable to 0.075 nH of ground inductance at every corner (vdd on 1 nH),
+  for 0.49 dB of gain and 1.01 dB of output from +3 dBm at ss_hot (`make ground`, extracted). We
+  did not reach 0.2 nH: damping enough for ff_cold loses the function row at ss_hot, because the
+  cascode gate's displacement current under drive flows through the same resistance (three
+  attempts in doc/r25_attempts). With the gate damped, the 171 fF from the d strap to the cg bus
+  now costs 0.43 dB of gain at ss_hot, cg to x 0.20 dB and the drain's 55 fF to ground 0.09 dB
+  (development runs at ss_hot on copies of the extracted netlist with one capacitance removed at a
+  time, sp deck at 2.45 GHz; the script was not kept).
+  Retuning the choke for the drain's capacitance gains 0.03 dB at most (3.35 nH), so match_out
+  was left as it is.
+
 ## Networks and load line
 
 match_out presents 90 ohm at the drain: a choke (Q 15) that also resonates the drain capacitance,
