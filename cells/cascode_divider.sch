@@ -19,10 +19,13 @@ T {R1-R5 upper leg, 5 units} -400 250 0 0 0.25 0.25 {}
 T {vcas = 0.615 vdd: the CS drain keeps 0.33 V at the 50 mA peak at ss_cold,
 and peaks at 1.66 V at ff_hot (vcas sweep)} 280 380 0 0 0.25 0.25 {}
 T {R6-R13 lower leg, 8 units} -400 800 0 0 0.25 0.25 {}
-T {No bypass here: pa_stage's Cvb (10.9 pF behind Rv) is the CG's
-RF ground. Under drive the CG's gate charge pulls vcas down 12 to
-24 mV when +10 dBm starts, and it settles with tau 46 ns (ff_hot)
-to 77 ns (ss_hot); a Cb here would double tau (hold runs, schematic)} 420 520 0 0 0.25 0.25 {}
+T {Cb MIM 30 x 30, MF 3: 5.4 pF, vcas's bypass at this end of the route,
+-j12 ohm at 2.45 GHz where the wire alone is 50 fF. 10 mV of vdd ripple
+at 1 MHz leaves 5.5 mV on vcas, 5.8 without it (div_ripple, tt).
+No larger: Cb adds to Cvb in vcas's settling under drive, and the
++3 dBm hold at ss_hot, 3.6 V moves 0.15 mV of the guard's 0.2 (large,
+extracted core). Any Cb puts Rv across Rd at RF: K on the package
+0.14 to 0.08 at ff_cold whatever its size (sp, schematic)} 440 480 0 0 0.25 0.25 {}
 N 0 -220 0 -120 {lab=vdd}
 N -200 -170 0 -170 {lab=vdd}
 N -320 -90 -240 -90 {lab=en}
@@ -39,6 +42,7 @@ N 0 270 0 290 {lab=t3}
 N 0 350 0 370 {lab=t4}
 N 0 430 0 450 {lab=vcas}
 N 0 440 360 440 {lab=vcas}
+N 360 440 360 470 {lab=vcas}
 N 0 510 0 530 {lab=b1}
 N 0 590 0 610 {lab=b2}
 N 0 670 0 690 {lab=b3}
@@ -47,6 +51,8 @@ N 0 830 0 850 {lab=b5}
 N 0 910 0 930 {lab=b6}
 N 0 990 0 1010 {lab=b7}
 N 0 1070 0 1120 {lab=vss}
+N 360 530 360 1120 {lab=vss}
+N 0 1120 360 1120 {lab=vss}
 N -20 80 -60 80 {lab=vss}
 N -20 160 -60 160 {lab=vss}
 N -20 240 -60 240 {lab=vss}
@@ -89,3 +95,4 @@ C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R10 W=5.73 L=23.6 model=res_hig
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R11 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=R12 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=R13 W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 500 0 0 {name=Cb W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}

@@ -87,11 +87,48 @@ stiffer, 18.4 kohm in all (180 uA and 0.59 mW at tt, 4.3 kohm seen from vcas), w
 0.5 mW of quiescent power (15.30 mW at tt against 14.78). At 3.6 V it draws about 0.6 mW more
 than before out of the 58 mW that the part takes at the 12 dBm point, about 0.3 point of PAE by
 that count; the run's worst PAE at ff_hot went from 26.99 to 26.42 %, with the redrawn pa_stage
-in the same step. It has no MIM of its own: pa_stage's Cvb is the cascode's RF ground (R20), and
-behind Rv it also filters vcas. With the large bench's reltol of 1e-4, vcas's mean at +10 dBm is
-within 0.72 mV of its mean at -20 dBm (ss_cold the most; large bench of the release with the
+in the same step. pa_stage's Cvb is the cascode's RF ground (R20), and the divider's own MIM,
+Cb, is the supply bypass described below. With the large bench's reltol of 1e-4, vcas's mean at
++10 dBm is within 0.72 mV of its mean at -20 dBm (ss_cold the most; large bench of the release with the
 shutdown mode, every corner); doc/sweeps.md has the run that found what moved it. The shutdown
 mode's pMOS header now sits at the top of the string (see Shutdown below).
+
+**Bypass (R30):** Cb is a 5.4 pF MIM (30 x 30, MF 3, 2700 um2) from vcas to vss at the divider's
+end of the route to pa_stage. Supply ripple reaches vcas through the upper leg, and before Cb only
+Cvb, behind the route and Rv, filtered it. At 2.45 GHz Cb is -j12 ohm, so the divider's end of the
+route is an RF ground and no longer just the 50 fF of wire. We would like a much larger Cb, but it
+adds to Cvb in the time constant with which vcas settles under drive, and the large bench stops when
+vcas's mean still moves 0.2 mV over the last 80 ns of a hold. The +3 dBm hold at ss_hot and 3.6 V is
+the tightest, so MF 3 is as far as we go: it leaves a quarter of that guard on the extracted core.
+The ripple gain at 1 MHz is therefore small, 5 %, because the corner of vcas/vdd only moves from
+3.0 to 2.1 MHz.
+
+| figure | without Cb | with Cb | source |
+|---|---|---|---|
+| vcas ripple, 10 mV at 1 MHz on vdd, tt | 5.84 mV | 5.55 mV | div_ripple deck, schematic |
+| 3 dB corner of vcas/vdd, tt | 3.02 MHz | 2.09 MHz | div_ripple deck, schematic |
+| vcas drift, last 80 ns of the +3 dBm hold, ss_hot, 3.0 V and 3.6 V | 0.044, 0.087 mV | 0.075, 0.149 mV | large bench, extracted core |
+| the same | 0.021, 0.044 mV | 0.043, 0.091 mV | large bench, schematic |
+| vcas drift, last 80 ns of the +10 dBm hold, ss_hot, 3.0 V and 3.6 V | 0.003, 0.021 mV | 0.004, 0.009 mV | large bench, schematic |
+| PAE at the 12 dBm point, ss_hot | 27.67 % | 27.86 % | large bench, schematic |
+| the same | 27.71 % | 27.67 % | large bench, extracted core |
+| least K to 20 GHz, ff_cold | 1.593 | 1.584 | sp bench, schematic |
+| least K on the package (vss 0.2 nH), ff_cold | 0.140 | 0.081 | sp bench, schematic |
+| wake from en, ss_cold | 0.426 us | 0.411 us | off bench, schematic |
+| start-up settling, ss_cold | 1.099 us | 1.111 us | startup bench, schematic |
+
+The schematic runs have every leaf as its schematic, with Rd in pa_stage. The extracted runs use
+the drawn core with pa_stage as drawn before Rd, whose layout does not have Rd yet. The ripple on
+the CG gate bus is the same as on vcas to 0.01 mV at 1 MHz.
+
+Cb costs some stability on the package. With Cb in place, Rv and the route become a second RF path
+from the CG gate bus to vss beside Cvb and Rd, and Rd's damping drops about as much as if 100 ohm
+were put across it. Least K on the package at ff_cold falls from 0.14 to 0.08 (sp bench, schematic),
+and it is the same for every Cb from 1.8 to 10.9 pF. In a sweep of the vss bond alone on the same
+deck, K stays above 1 up to a little over 0.1 nH without Cb and a little under it with Cb. A
+resistor in series with Cb would give most of that back (0.13 with 300 ohm), but then Cb is no
+longer an RF ground, and we have not done it. The other K rows hold with Cb (1.50 or more at
+ff_cold on the schematic, 1.53 or more on the extracted core).
 
 ## adaptive_bias
 

@@ -129,8 +129,8 @@ ff_hot and ff_cold, +10 dBm held for microseconds; the mean currents in the divi
 the shift against the source resistance were measured there).
 
 The divider is now ten times stiffer, 18.4 kohm in all (4.3 kohm seen from vcas, 180 uA at tt),
-with no MIM of its own: the cascode's bypass is pa_stage's Cvb behind Rv (R20). vcas settles with
-a time constant of about 47 ns (4.3 kohm x 10.9 pF; 46 to 77 ns under drive in the same
+with no MIM of its own at the time: the cascode's bypass is pa_stage's Cvb behind Rv (R20). vcas
+settles with a time constant of about 47 ns (4.3 kohm x 10.9 pF; 46 to 77 ns under drive in the same
 development runs). The large bench holds +3 dBm for 240 ns more than a step and +10 dBm for 400 ns
 more, so the +10 dBm window closes 480 ns after its edge, about six time constants at the slowest
 corner, and it stops with an error if vcas's mean still moves 0.2 mV over the last 80 ns of either
