@@ -19,13 +19,15 @@ T {R1-R5 upper leg, 5 units} -400 250 0 0 0.25 0.25 {}
 T {vcas = 0.615 vdd: the CS drain keeps 0.33 V at the 50 mA peak at ss_cold,
 and peaks at 1.66 V at ff_hot (vcas sweep)} 280 380 0 0 0.25 0.25 {}
 T {R6-R13 lower leg, 8 units} -400 800 0 0 0.25 0.25 {}
-T {Cb MIM 30 x 30, MF 3: 5.4 pF, vcas's bypass at this end of the route,
--j12 ohm at 2.45 GHz where the wire alone is 50 fF. 10 mV of vdd ripple
-at 1 MHz leaves 5.5 mV on vcas, 5.8 without it (div_ripple, tt).
-No larger: Cb adds to Cvb in vcas's settling under drive, and the
-+3 dBm hold at ss_hot, 3.6 V moves 0.15 mV of the guard's 0.2 (large,
-extracted core). Any Cb puts Rv across Rd at RF: K on the package
-0.14 to 0.08 at ff_cold whatever its size (sp, schematic)} 440 480 0 0 0.25 0.25 {}
+T {Cb MIM 30 x 30, MF 3: 5.4 pF, vcas's bypass for supply ripple.
+10 mV of vdd ripple at 1 MHz leaves 5.5 mV on vcas, 5.8 without it
+(div_ripple, tt). No larger: Cb adds to Cvb in vcas's settling under
+drive, and the +3 dBm hold at ss_hot, 3.6 V moves 0.15 mV of the
+guard's 0.2 (large, extracted core).} 440 480 0 0 0.25 0.25 {}
+T {Rb W 5.73 L 23.6, one string unit, 1.41 kohm: keeps Cb off RF.
+Straight on vss, Cb put Rv across Rd and the part was stable to
+0.05 nH of vss bond at ff_cold instead of 0.075 (R25). Its zero,
+21 MHz, leaves the ripple at 1 MHz as it was} 440 620 0 0 0.25 0.25 {}
 N 0 -220 0 -120 {lab=vdd}
 N -200 -170 0 -170 {lab=vdd}
 N -320 -90 -240 -90 {lab=en}
@@ -51,7 +53,11 @@ N 0 830 0 850 {lab=b5}
 N 0 910 0 930 {lab=b6}
 N 0 990 0 1010 {lab=b7}
 N 0 1070 0 1120 {lab=vss}
-N 360 530 360 1120 {lab=vss}
+N 360 530 360 560 {lab=cbr}
+N 360 620 360 1120 {lab=vss}
+N 340 590 300 590 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 360 590 0 0 {name=Rb W=5.73 L=23.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 590 0 0 {name=l20 lab=vss}
 N 0 1120 360 1120 {lab=vss}
 N -20 80 -60 80 {lab=vss}
 N -20 160 -60 160 {lab=vss}

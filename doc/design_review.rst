@@ -194,9 +194,15 @@ configurations, whole), and its figures are on the extracted layout of the three
        0.05 ohm, least K -0.05 at 6.8 GHz at ss_hot (extracted); Cvb, the CS sources and the
        clamp all return through it.
      - high
-     - Not fixed yet (build order, step 6): damp the cascode gate's ground return and state the
-       package.
-     - none yet; planned: a K row on the sp bench with vss on 0.2 nH, every corner.
+     - Fixed in part: Rd, 10 ohm of res_high_po in Cvb's return, drawn with Cvb's plate as its own
+       net and the cg bus shielded onto it (cg to vss 614 fF before, 89 fF after). Stable to
+       0.075 nH at every corner, the datasheet's condition of use. 0.2 nH is out of reach with
+       this stage on three recorded attempts (doc/r25_attempts): every damping that holds K at
+       ff_cold loses the function row at ss_hot.
+     - Rows stability_k_package (out of reach, pending) and gain_package on the sp bench's package
+       pass, every corner; `make ground` (the vss bond from 0 to 0.5 nH, before and after, and the
+       three attempts; doc/failures.md, entry 66); the large deck on the package at ss_hot and
+       3.6 V (benches/package.toml, outside CI).
    * - R26
      - Ideal parts in the SPICE levels (Lvcas in netlists/aucab.spice, Cw_vcas in
        cascode_divider) will fail the macro's LVS.
@@ -211,25 +217,30 @@ configurations, whole), and its figures are on the extracted layout of the three
      - A separate CS ground cannot exist on one substrate: every guard ring taps it.
      - low
      - One vss net on several pins, in the macro's layout (build order, step 6).
-     - none yet; the macro's LVS and LEF.
+     - Planned with the macro's layout (build order, step 6, the next step): the macro's LVS
+       and LEF.
    * - R28
      - The top-level routes that carry the drain current would be extracted with no resistance.
      - medium
      - Not fixed yet: size each at the kit's limits and add its resistance in the macro bench.
-     - none yet; a table in doc/layout.md and the macro bench.
+     - Planned with the macro's layout (the next step): a table in doc/layout.md and the
+       macro bench.
    * - R29
      - The RF pins' ESD is unstated, and a pad diode to vdd would clip rfout, which swings to about
        5.4 V at the 12 dBm point at 3.6 V.
      - medium
      - Not fixed yet: each pin's requirement goes in the datasheet's integration note.
-     - none yet.
+     - Planned with the macro's layout (the next step): the datasheet's integration note, a row
+       per pin.
    * - R30
      - The divider has no MIM bypass, while the specification's block list names one: supply
        ripple reaches vcas at 0.615 of its amplitude up to about 3.4 MHz.
      - medium
-     - Not fixed yet: a cap_mim_m3_1 at the divider's output, sized with the route and Rv. The
-       shutdown mode's header (R31 onwards) does not change this.
-     - none yet; the K rows and the large bench's settling guard once it is in.
+     - Fixed: Cb, 5.4 pF of cap_mim_m3_1 at the divider's output (cells/cascode_divider.sch),
+       as large as the large bench's settling guard allows at ss_hot and 3.6 V. vcas's ripple for
+       10 mV at 1 MHz on vdd went from 5.84 to 5.55 mV; the corner of vcas/vdd from 3.0 to 2.1 MHz.
+     - benches/blocks/div_ripple.sp (before and after, tt, doc/design.md); the K rows and the
+       large bench's settling guard in the release run.
 
 Review of the shutdown mode
 ---------------------------

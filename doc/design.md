@@ -112,13 +112,12 @@ shutdown mode, every corner); doc/sweeps.md has the run that found what moved it
 mode's pMOS header now sits at the top of the string (see Shutdown below).
 
 **Bypass (R30):** Cb is a 5.4 pF MIM (30 x 30, MF 3, 2700 um2) from vcas to vss at the divider's
-end of the route to pa_stage. Supply ripple reaches vcas through the upper leg, and before Cb only
-Cvb, behind the route and Rv, filtered it. At 2.45 GHz Cb is -j12 ohm, so the divider's end of the
-route is an RF ground and no longer just the 50 fF of wire. We would like a much larger Cb, but it
-adds to Cvb in the time constant with which vcas settles under drive, and the large bench stops when
-vcas's mean still moves 0.2 mV over the last 80 ns of a hold. The +3 dBm hold at ss_hot and 3.6 V is
-the tightest, so MF 3 is as far as we go: it leaves a quarter of that guard on the extracted core.
-The ripple gain at 1 MHz is therefore small, 5 %, because the corner of vcas/vdd only moves from
+end of the route to pa_stage, in series with Rb, one string unit (1.41 kohm). Supply ripple reaches
+vcas through the upper leg, and before Cb only Cvb, behind the route and Rv, filtered it. We would
+like a much larger Cb, but it adds to Cvb in the time constant with which vcas settles under drive,
+and the large bench stops when vcas's mean still moves 0.2 mV over the last 80 ns of a hold. The
++3 dBm hold at ss_hot and 3.6 V is the tightest, so MF 3 is as far as we go: it leaves a quarter of
+that guard on the extracted core. The ripple gain at 1 MHz is therefore small, 5 %, because the corner of vcas/vdd only moves from
 3.0 to 2.1 MHz.
 
 | figure | without Cb | with Cb | source |
@@ -139,14 +138,15 @@ The schematic runs have every leaf as its schematic, with Rd in pa_stage. The ex
 the drawn core with pa_stage as drawn before Rd, whose layout does not have Rd yet. The ripple on
 the CG gate bus is the same as on vcas to 0.01 mV at 1 MHz.
 
-Cb costs some stability on the package. With Cb in place, Rv and the route become a second RF path
-from the CG gate bus to vss beside Cvb and Rd, and Rd's damping drops about as much as if 100 ohm
-were put across it. Least K on the package at ff_cold falls from 0.14 to 0.08 (sp bench, schematic),
-and it is the same for every Cb from 1.8 to 10.9 pF. In a sweep of the vss bond alone on the same
-deck, K stays above 1 up to a little over 0.1 nH without Cb and a little under it with Cb. A
-resistor in series with Cb would give most of that back (0.13 with 300 ohm), but then Cb is no
-longer an RF ground, and we have not done it. The other K rows hold with Cb (1.50 or more at
-ff_cold on the schematic, 1.53 or more on the extracted core).
+Cb first went straight to vss, and that cost stability on the package. With Cb an RF ground, Rv and
+the route become a second RF path from the CG gate bus to vss beside Cvb and Rd, and Rd's damping
+drops about as much as if 100 ohm were put across it. Least K on the package at ff_cold fell from
+0.14 to 0.08 (sp bench, schematic) for every Cb from 1.8 to 10.9 pF, and the largest stable vss bond
+at ff_cold from 0.075 to 0.05 nH (`make ground`, extracted). Rb keeps Cb off RF: with 1 kohm in
+series K at ff_cold with 0.075 nH came back from 0.85 to 1.08 (a development run on a copy of the
+extracted netlist), and its zero with Cb, 21 MHz, leaves the ripple at 1 MHz as it was. The other K
+rows hold with Cb (1.50 or more at ff_cold on the schematic, 1.53 or more on the extracted core,
+both before Rb).
 
 ## adaptive_bias
 
