@@ -238,7 +238,8 @@ configurations, whole), and its figures are on the extracted layout of the three
      - medium
      - Fixed: Cb, 5.4 pF of cap_mim_m3_1 at the divider's output (cells/cascode_divider.sch),
        as large as the large bench's settling guard allows at ss_hot and 3.6 V. vcas's ripple for
-       10 mV at 1 MHz on vdd went from 5.84 to 5.55 mV; the corner of vcas/vdd from 3.0 to 2.1 MHz.
+       10 mV at 1 MHz on vdd went from 5.84 to 5.51 mV; the corner of vcas/vdd from 3.0 to 2.0 MHz.
+       Rb (1.41 kohm) in series keeps Cb off RF, where it spoiled R25's damping.
      - benches/blocks/div_ripple.sp (before and after, tt, doc/design.md); the K rows and the
        large bench's settling guard in the release run.
 

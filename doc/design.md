@@ -122,8 +122,8 @@ that guard on the extracted core. The ripple gain at 1 MHz is therefore small, 5
 
 | figure | without Cb | with Cb | source |
 |---|---|---|---|
-| vcas ripple, 10 mV at 1 MHz on vdd, tt | 5.84 mV | 5.55 mV | div_ripple deck, schematic |
-| 3 dB corner of vcas/vdd, tt | 3.02 MHz | 2.09 MHz | div_ripple deck, schematic |
+| vcas ripple, 10 mV at 1 MHz on vdd, tt | 5.84 mV | 5.55 mV, 5.51 mV with Rb | div_ripple deck, schematic |
+| 3 dB corner of vcas/vdd, tt | 3.02 MHz | 2.09 MHz, 2.03 MHz with Rb | div_ripple deck, schematic |
 | vcas drift, last 80 ns of the +3 dBm hold, ss_hot, 3.0 V and 3.6 V | 0.044, 0.087 mV | 0.075, 0.149 mV | large bench, extracted core |
 | the same | 0.021, 0.044 mV | 0.043, 0.091 mV | large bench, schematic |
 | vcas drift, last 80 ns of the +10 dBm hold, ss_hot, 3.0 V and 3.6 V | 0.003, 0.021 mV | 0.004, 0.009 mV | large bench, schematic |
