@@ -10,18 +10,21 @@ tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at e
 static enable pin, en, turns the macro off to a few nanoamperes between bursts and back on within
 half a microsecond.
 
-**Status: built to the specification, with a shutdown mode; second release cut.** pa_stage,
-adaptive_bias and replica_mirror are laid out by one Magic script, clean in DRC and LVS, and every
-bench simulates their extraction; trim_ladder and cascode_divider stay schematics, and the networks
-are modelled. The cascode has its own RF ground inside pa_stage, so K holds to 20 GHz with the route
-to the divider modelled, and the stresses are read after vcas has settled under drive. A static
-enable pin, en, stops every bias path (the off bench holds the off current, the wake and the
-stresses with en low at every corner). A Verilog-A model (OpenVAF), fitted at every corner on the
-extracted core, carries the power sweeps. `signoff run --release` was run on both configurations:
-`aucab_core` ends in SIGNOFF PASS, and `aucab` in SIGNOFF OPEN, with nothing open but the two
-project rows on the CS device's gate stress at +10 dBm, which three recorded attempts show out of
-reach (`signoff/pending`, doc/r3_attempts). signoff lets such rows stand at a release but does not
-call that run signed off. For them the absolute-maximum input is +3 dBm. The datasheet is
+**Status: built to the specification, with a shutdown mode, checked on a package ground; third
+release cut.** pa_stage, adaptive_bias and replica_mirror are laid out by one Magic script, clean in
+DRC and LVS, and every bench simulates their extraction; trim_ladder and cascode_divider stay
+schematics, and the networks are modelled. The cascode has its own RF ground inside pa_stage, damped
+by Rd so that a bond inductance in the macro's vss does not make the part oscillate: K holds to
+20 GHz at every corner with up to 0.075 nH from vss to the board's ground, a condition of use. The
+benches' fixture carries the package (vss and vdd bonds) and the route to the divider, so the
+product netlists hold no ideal part. A static enable pin, en, stops every bias path. A Verilog-A
+model (OpenVAF), fitted at every corner on the extracted core, carries the power sweeps.
+`signoff run --release` was run on both configurations: `aucab_core` ends in SIGNOFF PASS, and
+`aucab` in SIGNOFF OPEN, with nothing open but three project rows that three recorded attempts each
+show out of reach (`signoff/pending`): the CS device's gate stress at +10 dBm (doc/r3_attempts) and
+K on a 0.2 nH ground bond (doc/r25_attempts). signoff lets such rows stand at a release but does
+not call that run signed off. For them the absolute-maximum input is +3 dBm and the ground bond
+must stay under 0.075 nH. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -50,34 +53,33 @@ call that run signed off. For them the absolute-maximum input is +3 dBm. The dat
 ## Results
 
 From `signoff run --release` on `signoff/aucab.toml` and `signoff/aucab_core.toml` in the work tree
-(2026-12-23, the release with the shutdown mode), the tables `build/signoff/*/spec/table.md` of that
-run. `.ci/run` on a fresh clone of commit 1ca97b0, the last that changed code, with an empty HOME
-gave the same two tables to the last digit (1876 s on 8 cores). Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
+(2026-12-24, the package-ground release), the tables `build/signoff/*/spec/table.md` of that run.
+Every bench there has the macro's vss on an ideal ground except the sp bench's package pass. Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
 fingers merged) with trim_ladder and cascode_divider as schematics; the models' tables say
 "schematic" for such a mix. The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Pout from +3 dBm available, typical (function_tt) | 15.69 dBm | at least 12 | tt | extracted | function bench |
-| Pout from +3 dBm available (function) | 13.39 dBm | at least 12 | ss_hot | extracted | function bench |
-| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 58.3 mV (97.3 at tt) | at least 50 | ff_cold | extracted | function bench |
-| Small-signal gain, networks in place | 11.89 dB | at least 10 | ss_hot | extracted | sp bench |
-| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.89 dB | at least 10 | ss_hot | extracted | core bench |
-| Compression at 12 dBm out (negative: expansion) | -0.41 dB | at most 1 | ff_cold | extracted | large bench |
-| PAE at 12 dBm out, all supplies | 26.42 % | at least 20 | ff_hot | extracted | large bench |
-| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.570 V | at most 1.8 | ff_hot | extracted | large bench |
+| Pout from +3 dBm available, typical (function_tt) | 15.05 dBm | at least 12 | tt | extracted | function bench |
+| Pout from +3 dBm available (function) | 12.39 dBm | at least 12 | ss_hot | extracted | function bench |
+| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 57.7 mV (96.4 at tt) | at least 50 | ff_cold | extracted | function bench |
+| Small-signal gain, networks in place | 11.41 dB | at least 10 | ss_hot | extracted | sp bench |
+| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.41 dB | at least 10 | ss_hot | extracted | core bench |
+| Compression at 12 dBm out (negative: expansion) | 0.82 dB | at most 1 | ss_hot | extracted | large bench |
+| PAE at 12 dBm out, all supplies | 25.01 % | at least 20 | ss_hot | extracted | large bench |
+| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.593 V | at most 1.8 | ff_hot | extracted | large bench |
 | Idle drain current after trim, 9 supply and temperature points | 3.906 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples | 3.885 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 20 | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples | 3.884 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 11 | extracted | idle bench |
 | Untrimmed idle current, code 1000 (reported) | 3.862 to 3.927 mA | none | five corners | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean (reported) | 3.2 % | none | tt, -40 C, 3.0 V | extracted | idle bench |
-| Rollett K, 0.5 to 10 GHz | 1.589 | above 1 | ff_cold | extracted | sp bench |
+| Untrimmed spread from mismatch, sigma/mean (reported) | 3.1 % | none | tt, -40 C, 3.6 V | extracted | idle bench |
+| Rollett K, 0.5 to 10 GHz | 1.777 | above 1 | ff_cold | extracted | sp bench |
 | abs(delta), 0.5 to 10 GHz | 0.9986 | below 1 | ff_hot | extracted | sp bench |
 | Replica follower loop phase margin | 71.2 deg | at least 45 | ff_cold | extracted | loop bench |
 | Start-up settling from a 1 us supply ramp | 1.12 us | at most 20 | ss_cold | extracted | startup bench |
 | Quiescent power, typical | 15.30 mW | at most 28 | tt | extracted | idle bench |
-| Model agreement at the 12 dBm point, abs(model Pout less 12 dBm) | 0.18 dB | at most 0.5 | ss_cold | model against extracted | model bench |
-| PAE at 6 dBm out (stretch) | 12.76 % | at least 10 | tt | model | model bench |
-| OP1dB (stretch) | 15.92 dBm | at least 15 | tt | model | model bench |
+| Model agreement at the 12 dBm point, abs(model Pout less 12 dBm) | 0.14 dB | at most 0.5 | ss_hot | model against extracted | model bench |
+| PAE at 6 dBm out (stretch) | 12.28 % | at least 10 | tt | model | model bench |
+| OP1dB (stretch) | 15.23 dBm | at least 15 | tt | model | model bench |
 
 The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS match and an
 extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
@@ -95,55 +97,65 @@ The project's own rows, from the design review (doc/design_review.rst):
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
 | R2: replica-to-gain CS Vds gap | 11.0 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
-| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.20 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
-| R3: peak abs(Vgd) of the CS device | 2.05 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
-| R3: peak abs(Vgs) of M1 | 1.19 V | at most 1.8 | ss_cold | extracted | large bench |
+| R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.21 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
+| R3: peak abs(Vgd) of the CS device | 2.06 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
+| R3: peak abs(Vgs) of M1 | 1.20 V | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgd) of M1 | 1.47 V | at most 1.8 | ss_cold | extracted | large bench |
-| R6, R16: drain capacitance at 2.45 GHz | 0.659 pF | at most 1.2 | ss_hot | extracted | drain bench |
-| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.885 mA | 3.6 to 4.4 | ss_cold, -40 C, 3.6 V, sample 20 | extracted | idle bench |
-| R12: Rollett K at code 1111 | 1.530 | above 1 | ff_cold | extracted | sp bench |
-| R15: K at the bias that drive raises | 1.519 | above 1 | ff_cold | extracted | sp bench |
+| R6, R16: drain capacitance at 2.45 GHz | 0.696 pF | at most 1.2 | ss_hot | extracted | drain bench |
+| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.888 mA | 3.6 to 4.4 | ss_cold, -40 C, 3.6 V, sample 11 | extracted | idle bench |
+| R12: Rollett K at code 1111 | 1.688 | above 1 | ff_cold | extracted | sp bench |
+| R15: K at the bias that drive raises | 1.663 | above 1 | ff_cold | extracted | sp bench |
 | R15: abs(delta) at the bias that drive raises | 0.9986 | below 1 | ff_hot | extracted | sp bench |
 | R17: highest drive within every rating | +3 dBm | at least +3 | ss_cold | extracted | large bench |
-| R18: peak abs(Vgd) of the cascode | 4.66 V | at most 5.5 | ff_cold | extracted | large bench |
-| R18: peak abs(Vds) of the cascode | 5.65 V | at most 10.5 | ff_cold | extracted | large bench |
-| R20: Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.589 | above 1 | ff_cold | extracted | sp bench |
-| R21: PAE at 12 dBm out at ss_hot and 3.6 V | 24.29 % | at least 20 | ss_hot, 3.6 V | extracted | large bench |
+| R18: peak abs(Vgd) of the cascode | 4.49 V | at most 5.5 | ff_cold | extracted | large bench |
+| R18: peak abs(Vds) of the cascode | 5.46 V | at most 10.5 | ff_cold | extracted | large bench |
+| R20: Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.777 | above 1 | ff_cold | extracted | sp bench |
+| R25: Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH | -0.10, **missed, out of reach** | above 1 | ff_cold | extracted | sp bench |
+| R25: gain at 2.45 GHz on the same package | 11.31 dB | at least 10 | ss_hot | extracted | sp bench |
+| R21: PAE at 12 dBm out at ss_hot and 3.6 V | 23.09 % | at least 20 | ss_hot, 3.6 V | extracted | large bench |
 | The trim accepts the part | every corner | no rejection | | extracted | idle bench |
-| The model's Pout from +3 dBm available | 13.51 dBm | at least 12 | ss_hot | model | model bench |
-| The model's small-signal gain | 11.59 dB | at least 10 | ss_hot | model | model bench |
-| The model's PAE at 12 dBm out | 26.39 % | at least 20 | ff_hot | model | model bench |
+| The model's Pout from +3 dBm available | 12.52 dBm | at least 12 | ss_hot | model | model bench |
+| The model's small-signal gain | 11.10 dB | at least 10 | ss_hot | model | model bench |
+| The model's PAE at 12 dBm out | 25.26 % | at least 20 | ff_hot | model | model bench |
 
 The shutdown mode's rows (project rows, every corner; off bench: on, en low for 11.5 us with a
 burst of +3 dBm, en high again, then S-parameters with en low):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Off current, vdd pin and drain feed, en low, RF off (off_current) | 5.07 nA | at most 1000 | ff_hot | extracted | off bench |
-| Wake, en rising to the drain idle within 5 % and g within 5 mV (wake_time) | 0.464 us | at most 5 | ss_cold | extracted | off bench |
+| Off current, vdd pin and drain feed, en low, RF off (off_current) | 4.13 nA | at most 1000 | ff_hot | extracted | off bench |
+| Wake, en rising to the drain idle within 5 % and g within 5 mV (wake_time) | 0.442 us | at most 5 | ss_hot | extracted | off bench |
 | Peak abs(Vgs), abs(Vgd) of the CS device, en low, +3 dBm available | 1.00 V, 1.00 V | at most 1.8 | ss_cold | extracted | off bench |
 | Peak abs(Vgs), abs(Vgd) of M1, en low, +3 dBm available | 1.10 V (tt), 1.14 V (ss_cold) | at most 1.8 | | extracted | off bench |
-| Peak abs(Vgd), abs(Vds) of the cascode, en low, +3 dBm available | 3.64 V (ff_hot), 3.72 V (ff_cold) | 5.5, 10.5 | | extracted | off bench |
-| abs(S21) with en low, 2.45 GHz (stretch, reported) | -23.4 to -26.8 dB | none | | extracted | off bench |
-| abs(S22) with en low, 2.45 GHz (stretch, reported) | -2.5 to -3.2 dB | none | | extracted | off bench |
-| Wake with IREF off while en is low, ramping up over 1 us beside en (printed, no row) | 1.08 us | none | ss_hot | extracted | off bench |
+| Peak abs(Vgd), abs(Vds) of the cascode, en low, +3 dBm available | 3.63 V (ff_hot), 3.72 V (ff_cold) | 5.5, 10.5 | | extracted | off bench |
+| abs(S21) with en low, 2.45 GHz (stretch, reported) | -24.5 to -28.3 dB | none | | extracted | off bench |
+| abs(S22) with en low, 2.45 GHz (stretch, reported) | -3.4 to -4.2 dB | none | | extracted | off bench |
+| Wake with IREF off while en is low, ramping up over 1 us beside en (printed, no row) | 1.09 us | none | ss_hot | extracted | off bench |
 
-Over the seven crossings as well (doc/crossings.md), the largest off current is 6.60 nA (ff, 85 C,
-3.0 V, low passives) and the slowest wake 0.47 us. The 10 uA that the host puts into iref still
+Over the seven crossings, run on the earlier core (doc/crossings.md), the largest off current was
+6.60 nA (ff, 85 C, 3.0 V, low passives) and the slowest wake 0.47 us. The 10 uA that the host puts into iref still
 flows, to vss, with en low. en must change with the RF drive off: in the review of the mode, en
 switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (R31, review runs on
 the schematic, not in CI).
 
 Other figures of the same run, for the datasheet (extracted, large bench): output at the 12 dBm
-point needs -3.50 (ff_cold) to -0.66 dBm (ss_hot) available; saturated output at +10 dBm 14.4
-(ss_hot) to 17.9 dBm (ff_cold); expansion up to 1.42 dB (ff_hot); output network efficiency 87.7 to
-90.0 %; small-signal gain 11.9 to 15.2 dB (sp bench); drain capacitance 0.602 to 0.659 pF (drain
-bench). The drain current at +10 dBm, after vcas has settled, is 34.0 mA mean and 49.3 mA rms at
-ff_cold, the figure that the straps are sized for (doc/layout.md).
+point needs -3.37 (ff_cold) to +1.49 dBm (ss_hot) available; saturated output at +10 dBm 13.3
+(ss_hot) to 17.6 dBm (ff_cold); expansion up to 1.45 dB (ff_hot); output network efficiency 87.7
+to 90.0 %; small-signal gain 11.4 to 15.1 dB (sp bench); drain capacitance 0.640 to 0.696 pF
+(drain bench). The drain current at +10 dBm, after vcas has settled, is 33.8 mA mean and 48.1 mA
+rms at ff_cold, under the 34.0 and 49.3 mA that the straps are sized for (doc/layout.md).
 
-**The worst PAE over every run** is 24.29 %, at slow transistors, high passives, 85 C and 3.6 V
-(row pae_ss_hot_3v6, large bench of the same run; doc/crossings.md has every crossing). The locked corners' worst is 26.42 % (ff_hot); the
-crossing at slow transistors, high passives, 85 C and 3.6 V is lower, so it is a project row too.
+Rd, the damping that the package ground needs, costs the part at ss_hot: 0.49 dB of gain, 1.0 dB
+of output from +3 dBm (12.39 dBm against 13.39 at the previous release) and 1.2 points of PAE at
+3.6 V (23.09 % against 24.29 %). Its compression at the 12 dBm point at ss_hot is now 0.82 dB,
+where the adaptive bias still held an expansion before.
+
+**The worst PAE over every run** is 23.09 %, at slow transistors, high passives, 85 C and 3.6 V
+(row pae_ss_hot_3v6, large bench of the same run). The locked corners' worst is 25.01 % (ss_hot).
+On the package (vss on 0.2 nH, vdd on 1 nH), the same point gives PAE_PACKAGE (the large bench on
+the package, `benches/package.toml`, outside CI; the part is not stable on that package for other
+terminations, see R25). The crossings (doc/crossings.md) were run on the earlier core and are
+not repeated here.
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners](doc/large_corners.png)
 
@@ -195,20 +207,23 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 
 ### Integration
 
-- The benches tie vss to an ideal ground: the gain above was shown with zero ground impedance at
-  the vss pin. In the review of the first cut (R16, a copy of the sp deck on the schematic), 0.5 ohm
-  and 50 pH in the CS source return cost 0.3 dB at ss_hot, so the CS ground strap must reach the
-  package ground directly. That run was not repeated on the extracted core.
+- The macro's vss must reach the board's ground, where the networks, the source and the load
+  return, through at most 0.075 nH (with 0.05 ohm; vdd on up to 1 nH). Up to there the least K from
+  0.5 to 20 GHz stays above 1 at every corner; on 0.2 nH, a few wire bonds, it is -0.10 at 5.8 GHz
+  at ff_cold while the gain moves only 0.8 dB (`make ground`, extracted; doc/failures.md, entry
+  66). The CS ground strap must reach the package ground directly: in the review of the first cut
+  (R16, schematic), 0.5 ohm and 50 pH in the CS source return cost 0.3 dB at ss_hot.
 - match_in is a 0.53 pF series MIM and a 4.75 nH shunt inductor; match_out is a 3.5 nH choke from the
   drain feed and a 1.295 pF series MIM to the load (90 ohm load line). Both inductors are modelled
   with Q = 15; both networks were tuned to the extracted core.
 - The extraction carries capacitance only: the resistance of the CS and CG gate and drain straps is
   not in it, so those straps are wide and short.
-- The route from cascode_divider to pa_stage's vcas pin is not drawn; the macro level carries it as
-  an estimated 0.5 nH. pa_stage holds the cascode's RF ground itself (Cvb behind Rv), so K stays
-  above 1 to 20 GHz for routes of 0 to 2 nH (doc/failures.md, entry 50). The divider now has no
-  bypass of its own; its 4.3 kohm source holds vcas's mean at +10 dBm within 0.72 mV of its mean
-  at -20 dBm (large bench).
+- The route from cascode_divider to pa_stage's vcas pin is not drawn; the benches' fixture carries it
+  as an estimated 0.5 nH. pa_stage holds the cascode's RF ground itself (Cvb behind Rv, returned
+  through Rd), so K stayed above 1 to 20 GHz for routes of 0 to 2 nH in development runs before Rd
+  (doc/failures.md, entry 50); the release checks 0.5 nH (row stability_k_route).
+  The divider's own bypass Cb (5.4 pF) sits behind Rb (1.41 kohm), which keeps it off RF: 10 mV of
+  supply ripple at 1 MHz leaves 5.5 mV on vcas (div_ripple deck, tt, schematic).
 - replica_mirror must sit beside pa_stage's CS row, its Mcs row parallel to it (doc/layout.md).
 
 ## Signals
@@ -229,15 +244,15 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 |---|---|
 | leaf schematics (xschem, drawn by hand) and symbols | `cells/*.sch`, `cells/*.sym` |
 | layout of the drawn core | `layout/aucab_core.tcl` (one Magic script) |
-| SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro) |
-| networks (modelled) | `benches/match_in.spice`, `benches/match_out.spice` |
+| SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro), kit devices and project cells only |
+| networks (modelled), package and route | `benches/match_in.spice`, `benches/match_out.spice`; `benches/fixture.spice` (the package's bonds), `benches/routed.spice` (the macro with the route to the divider) |
 | benches | `benches/*.sp` (plain decks; the shutdown mode's are `off.sp`, `off_sp.sp` and `wake_iref.sp`), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure and its command line), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
 | behavioural model | `model/aucab_pa.va` (Verilog-A), `model/fit.py` (the fit), `model/corners.spice` (fitted cards, generated), `benches/model_bench.py` and `benches/model.sp` (the model bench) |
 | sign-off | `signoff/aucab.toml` (the whole amplifier), `signoff/aucab_core.toml` (the drawn core), copies of the lock, `signoff/pending` |
 | planted faults | `tests/faults/*.patch` |
-| docs | `doc/datasheet.md`, `doc/design.md`, `doc/model.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/r3_attempts/` (the R3 rows' three records), `doc/sweeps.md`, `doc/model_sweeps.md` (generated), `doc/crossings.md` |
+| docs | `doc/datasheet.md`, `doc/design.md`, `doc/model.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/r3_attempts/` and `doc/r25_attempts/` (the out-of-reach rows' three records each), `doc/sweeps.md`, `doc/model_sweeps.md` (generated), `doc/crossings.md` |
 
 ## Set up and test
 
@@ -270,8 +285,10 @@ is `signoff run --release` on both configurations; it allows nothing open but ro
 recorded attempts show out of reach. `make loadline` and `make vcas` run the sweeps
 recorded in doc/sweeps.md, `make crossings` the crossings recorded in doc/crossings.md, `make
 model-sweeps` the model's sweeps recorded in doc/model_sweeps.md, `make powerup` the power-up and
-power-down stress recorded in doc/sweeps.md, and `make merge-error` the merged extraction's error
-recorded in doc/layout.md.
+power-down stress recorded in doc/sweeps.md, `make ground` the sweep of the vss bond and the changes tried for it
+(doc/failures.md, entry 66, and doc/r25_attempts), and `make merge-error` the merged extraction's
+error recorded in doc/layout.md. `signoff sim benches/package.toml large_package --corner ss_hot
+--at vdd=3.6` runs the large bench on the package.
 
 On the tester, the trim runs from a log of the sixteen readings (code and drain current in mA, one
 line each), and the exit status is 0 for a trimmed part, 1 for a rejected part and 2 for a log that

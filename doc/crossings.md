@@ -11,6 +11,11 @@ shared with the release run and CI; its outputs are `build/crossings/BENCH.CORNE
 bench held +3 dBm for 200 ns at ss_cold_3v6 and ff_hot_3v0 and for 240 ns at the others (the
 hold changed during the run).
 
+These crossings were not rerun on the core with Rd in pa_stage and Cb and Rb in the divider (the
+package-ground release). At the locked corners those parts cost up to 1.0 dB of output from
++3 dBm and 0.5 dB of gain at ss_hot (doc/failures.md, entry 66), so the figures below are the
+earlier core's and read high by about that much at the slow crossings.
+
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
 | ss_cold_3v6 | ss | 3.6 V | -40 C | high |

@@ -1,12 +1,13 @@
 # Aucab datasheet
 
 Aucab is a 2.45 GHz single-ended CMOS power amplifier hard macro on SKY130 for a low-power radio.
-It delivers 12 dBm into 50 ohm at a PAE of 24.29 % or better over process, a 3.0 to
-3.6 V supply and -40 to 85 C, on the extracted layout of its core (large bench, the locked corners,
-the row at ss_hot and 3.6 V, and the crossings). A thin-oxide common-source device under a
+It delivers 12 dBm into 50 ohm at a PAE of 23.09 % or better over process, a 3.0 to
+3.6 V supply and -40 to 85 C, on the extracted layout of its core (large bench, the locked corners
+and the row at ss_hot and 3.6 V). A thin-oxide common-source device under a
 thick-oxide common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
 at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
-gain expands by up to 1.4 dB (large bench, extracted) instead of compressing at 12 dBm. A replica of the stage sets the idle
+gain expands by up to 1.4 dB (large bench, extracted) instead of compressing at 12 dBm, except at
+ss_hot, where it compresses by 0.8 dB there. A replica of the stage sets the idle
 current from a 10 uA reference, and a 4-bit trim, set once on the tester, holds it within 10 % of
 4 mA. A static enable pin, en, turns the macro off to a few nanoamperes between bursts, and back on
 within half a microsecond. The input and output L-match networks are outside the macro.
@@ -17,9 +18,11 @@ Every figure below names its source and its run.
 
 - **extracted**: the drawn core (pa_stage, adaptive_bias, replica_mirror) as Magic extracts it,
   capacitance only, with trim_ladder and cascode_divider as schematics and both networks modelled.
-  Run: `signoff run signoff/aucab.toml --release` in the work tree on the release with the
-  shutdown mode (2026-12-23, the enable devices drawn in adaptive_bias and replica_mirror), the
-  bench named in each row, on a part trimmed by the product procedure at 27 C and 3.3 V.
+  Run: `signoff run signoff/aucab.toml --release` in the work tree on the package-ground
+  release (2026-12-24: Rd drawn in pa_stage, Cb and Rb in the divider, the route and the package in
+  the benches' fixture), the bench named in each row, on a part trimmed by the product procedure
+  at 27 C and 3.3 V. Every bench but `make ground` and the package run of the large bench has the
+  macro's vss on an ideal ground.
   signoff's own tables call this mix "schematic", because two leaves are schematics.
 - **model**: the Verilog-A model, fitted at each corner by the model bench of the same run.
 - **schematic**: the leaf schematics alone (named where used).
@@ -58,20 +61,20 @@ process with the passives: slow with high resistance and capacitance, fast with 
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Output power from +3 dBm available | 13.39 | 15.69 | 16.93 | dBm | extracted | function bench |
-| PAE at 12 dBm output, all supplies, five corners | 26.42 | 28.11 | 30.18 | % | extracted | large bench |
-| PAE at 12 dBm output, worst over every run (ss, 85 C, 3.6 V, high passives) | 24.29 | | | % | extracted | large bench, row pae_ss_hot_3v6 |
-| Available input for 12 dBm output | -3.50 | -2.76 | -0.66 | dBm | extracted | large bench |
-| Compression at 12 dBm output (negative is expansion) | -1.40 | -1.32 | -0.41 | dB | extracted | large bench |
-| Small-signal gain, S21 | 11.89 | 13.50 | 15.16 | dB | extracted | sp bench |
-| Output power at +10 dBm available | 14.39 | 16.67 | 17.92 | dBm | extracted | large bench |
-| OP1dB | 13.49 | 15.92 | 17.00 | dBm | model | model bench |
-| PAE at 6 dBm output | 11.72 | 12.76 | 13.90 | % | model | model bench |
+| Output power from +3 dBm available | 12.39 | 15.05 | 16.63 | dBm | extracted | function bench |
+| PAE at 12 dBm output, all supplies, five corners | 25.01 | 26.80 | 28.51 | % | extracted | large bench |
+| PAE at 12 dBm output, worst over every run (ss, 85 C, 3.6 V, high passives) | 23.09 | | | % | extracted | large bench, row pae_ss_hot_3v6 |
+| Available input for 12 dBm output | -3.37 | -2.39 | 1.49 | dBm | extracted | large bench |
+| Compression at 12 dBm output (negative is expansion) | -1.44 | -1.29 | 0.82 | dB | extracted | large bench |
+| Small-signal gain, S21 | 11.41 | 13.16 | 15.05 | dB | extracted | sp bench |
+| Output power at +10 dBm available | 13.34 | 16.04 | 17.60 | dBm | extracted | large bench |
+| OP1dB | | 15.23 | | dBm | model | model bench |
+| PAE at 6 dBm output | | 12.28 | | % | model | model bench |
 | Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Model output at the core's 12 dBm point, error | 0.013 | 0.080 | 0.183 | dB | model against extracted | model bench |
-| Off current (vdd and drain feed), en low | 0.20 | 0.66 | 5.07 | nA | extracted | off bench |
-| Wake time from en rising | 0.31 | 0.39 | 0.46 | us | extracted | off bench |
+| Model output at the core's 12 dBm point, error | 0.013 | 0.074 | 0.141 | dB | model against extracted | model bench |
+| Off current (vdd and drain feed), en low | 0.17 | 0.45 | 4.13 | nA | extracted | off bench |
+| Wake time from en rising | 0.28 | 0.36 | 0.44 | us | extracted | off bench |
 
 ## Pins
 
@@ -89,20 +92,20 @@ The drain feed is not a pin of the macro. It is the supply of match_out's choke,
 as vdd, and it carries the stage's drain current, 3.93 mA idle at tt. The vdd pin takes 0.71 mA at
 idle (quiescent power less the drain current, idle bench at tt), 0.18 mA of it in the cascode
 divider. At 12 dBm output both supplies
-give 16.3 mA at tt (large bench, extracted); the bench does not split that current between them.
+give 17.3 mA at tt (large bench, extracted); the bench does not split that current between them.
 
 ## Absolute maximum ratings
 
 | parameter | max | reason |
 |---|---|---|
-| Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at ff_cold, +8 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.20 V at +10 dBm (ss_cold). |
-| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.570 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
+| Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +6 at ff_cold, +7 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.21 V at +10 dBm (ss_cold). |
+| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.593 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
 | Code pins and en | vdd | The switches and the enable's inverters are thick-oxide devices driven between 0 and vdd. |
 | Available input power while en changes | none (drive off) | en switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (review runs on the schematic, R31). With en settled low, +3 dBm is within every rating (off bench rows, extracted). |
 | Temperature | 85 C | The highest temperature simulated. |
 
 Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
-and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.66 V gate to drain and 5.65 V
+and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.49 V gate to drain and 5.46 V
 drain to source (ff_cold; large bench, extracted).
 
 ## Operating conditions
@@ -116,6 +119,7 @@ drain to source (ff_cold; large bench, extracted).
 | en edge, with the RF drive off while en changes | | | 1 | us |
 | Available input power | | | +3 | dBm |
 | Source and load impedance, outside the networks | | 50 | | ohm |
+| Inductance from the vss pins to the board's ground, with 0.05 ohm (vdd on up to 1 nH) | | | 0.075 | nH |
 
 ## Electrical characteristics
 
@@ -123,27 +127,30 @@ drain to source (ff_cold; large bench, extracted).
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Small-signal gain S21 at 2.45 GHz | 11.89 | 13.50 | 15.16 | dB | extracted | sp bench |
-| Input return loss at 2.45 GHz | 10.7 | 16.5 | 16.5 | dB | extracted | sp bench (its S-parameter file) |
-| Output return loss at 2.45 GHz | 4.0 | 5.8 | 10.2 | dB | extracted | sp bench (its S-parameter file) |
-| Least Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.589 | 1.884 | 2.213 | | extracted | sp bench |
-| Greatest abs(delta), 0.5 to 20 GHz | 0.9978 | 0.9983 | 0.9986 | | extracted | sp bench |
-| Least K at code 1111, 0.5 to 10 GHz | 1.530 | 1.766 | 2.044 | | extracted | sp bench |
-| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.519 | 1.661 | 1.806 | | extracted | sp bench |
-| Output power from +3 dBm available | 13.39 | 15.69 | 16.93 | dBm | extracted | function bench |
-| Available input for 12 dBm output | -3.50 | -2.76 | -0.66 | dBm | extracted | large bench |
-| PAE at 12 dBm output | 26.42 | 28.11 | 30.20 | % | extracted | large bench |
-| PAE at 12 dBm output, ss_hot at 3.6 V | | 24.29 | | % | extracted | large bench |
-| Compression at 12 dBm output | -1.40 | -1.32 | -0.41 | dB | extracted | large bench |
-| Greatest gain expansion over the sweep | 0.55 | 1.36 | 1.42 | dB | extracted | large bench |
-| Output power at +10 dBm available | 14.39 | 16.67 | 17.92 | dBm | extracted | large bench |
+| Small-signal gain S21 at 2.45 GHz | 11.41 | 13.16 | 15.05 | dB | extracted | sp bench |
+| Input return loss at 2.45 GHz | 11.5 | 15.9 | 15.9 | dB | extracted | sp bench (its S-parameter file) |
+| Output return loss at 2.45 GHz | 4.7 | 6.2 | 10.2 | dB | extracted | sp bench (its S-parameter file) |
+| Least Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.777 | 2.180 | 2.624 | | extracted | sp bench |
+| Least Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH (out of reach, R25) | -0.10 | 0.19 | 0.57 | | extracted | sp bench |
+| Small-signal gain on that package | 11.31 | 12.88 | 14.30 | dB | extracted | sp bench |
+| Largest vss bond inductance with K above 1 at every corner | | | 0.075 | nH | extracted | make ground |
+| Greatest abs(delta), 0.5 to 20 GHz | 0.9978 | 0.9982 | 0.9986 | | extracted | sp bench |
+| Least K at code 1111, 0.5 to 10 GHz | 1.688 | 2.008 | 2.382 | | extracted | sp bench |
+| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.663 | 1.841 | 2.002 | | extracted | sp bench |
+| Output power from +3 dBm available | 12.39 | 15.05 | 16.63 | dBm | extracted | function bench |
+| Available input for 12 dBm output | -3.37 | -2.39 | 1.49 | dBm | extracted | large bench |
+| PAE at 12 dBm output | 25.01 | 26.80 | 28.51 | % | extracted | large bench |
+| PAE at 12 dBm output, ss_hot at 3.6 V | | 23.09 | | % | extracted | large bench |
+| Compression at 12 dBm output | -1.44 | -1.29 | 0.82 | dB | extracted | large bench |
+| Greatest gain expansion over the sweep | 0.52 | 1.30 | 1.45 | dB | extracted | large bench |
+| Output power at +10 dBm available | 13.34 | 16.04 | 17.60 | dBm | extracted | large bench |
 | Output network efficiency at 12 dBm output | 87.7 | 89.0 | 90.0 | % | extracted | large bench |
-| OP1dB | 13.49 | 15.92 | 17.00 | dBm | model | model bench |
-| PAE at 6 dBm output | 11.72 | 12.76 | 13.90 | % | model | model bench |
+| OP1dB | | 15.23 | | dBm | model | model bench |
+| PAE at 6 dBm output | | 12.28 | | % | model | model bench |
 
 K stays above 1 and abs(delta) below 1 at every frequency from 0.5 to 20 GHz, with the route from
 the divider to the cascode's gate modelled as 0.5 nH; the cascode's own bypass inside pa_stage
-keeps that so for routes of 0 to 2 nH (doc/failures.md, entry 50). abs(delta) comes
+kept that so for routes of 0 to 2 nH before Rd (doc/failures.md, entry 50). abs(delta) comes
 close to 1 at 0.5 GHz, where match_in's shunt inductor and match_out's choke reflect almost
 everything at both ports.
 
@@ -152,17 +159,17 @@ everything at both ports.
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
 | Idle drain current after trim, 9 points (3.0, 3.3, 3.6 V by -40, 27, 85 C) at tt, ss_cold, ff_cold | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.885 | | 4.095 | mA | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.884 | | 4.085 | mA | extracted | idle bench |
 | Untrimmed idle drain current, code 1000 | 3.862 | 3.927 | 3.927 | mA | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean | 2.6 | | 3.5 | % | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean | 2.4 | | 3.3 | % | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Rise of the CS gate's mean from RF off to +3 dBm | 58.3 | 97.3 | 136.8 | mV | extracted | function bench |
+| Rise of the CS gate's mean from RF off to +3 dBm | 57.7 | 96.4 | 136.1 | mV | extracted | function bench |
 | Replica follower loop phase margin | 71.2 | 71.8 | 72.2 | deg | extracted | loop bench |
-| Start-up settling from a 1 us supply ramp, to 5 % | 1.06 | 1.08 | 1.12 | us | extracted | startup bench |
+| Start-up settling from a 1 us supply ramp, to 5 % | 1.07 | 1.10 | 1.12 | us | extracted | startup bench |
 | Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.1 | | 11.0 | mV | extracted | idle bench |
-| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 0.93 | 1.25 | 1.570 | V | extracted | large bench |
-| vcas's mean, +10 dBm against -20 dBm, change | | | 0.72 | mV | extracted | large bench |
-| Drain current at +10 dBm available, mean and rms | | 29.8, 42.9 | 34.0, 49.3 | mA | extracted | large bench |
+| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 1.00 | 1.29 | 1.593 | V | extracted | large bench |
+| vcas's mean, +10 dBm against -20 dBm, change | | | 0.71 | mV | extracted | large bench |
+| Drain current at +10 dBm available, mean and rms | | 28.6, 40.3 | 33.8, 48.1 | mA | extracted | large bench |
 
 ### Shutdown
 
@@ -172,21 +179,22 @@ through on, off, +3 dBm with en low and on again, at every corner:
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Off current, vdd pin and drain feed, en low, RF off, 8 to 10 us after en falls | 0.20 | 0.66 | 5.07 | nA | extracted | off bench |
-| Wake: en rising to the drain idle within 5 % and the CS gate within 5 mV | 0.31 | 0.39 | 0.46 | us | extracted | off bench |
-| Wake with IREF off while en is low and ramping up over 1 us beside en | 1.01 | 1.05 | 1.08 | us | extracted | off bench (wake_iref deck) |
+| Off current, vdd pin and drain feed, en low, RF off, 8 to 10 us after en falls | 0.17 | 0.45 | 4.13 | nA | extracted | off bench |
+| Wake: en rising to the drain idle within 5 % and the CS gate within 5 mV | 0.28 | 0.36 | 0.44 | us | extracted | off bench |
+| Wake with IREF off while en is low and ramping up over 1 us beside en | 1.01 | 1.06 | 1.09 | us | extracted | off bench (wake_iref deck) |
 | CS device peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 0.96, 0.95 | 1.00, 1.00 | V | extracted | off bench |
 | M1 peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 1.10, 1.08 | 1.10, 1.14 | V | extracted | off bench |
-| Cascode peak abs(Vgd), abs(Vds), en low, +3 dBm available | | 3.33, 3.42 | 3.64, 3.72 | V | extracted | off bench |
-| abs(S21) at 2.45 GHz, en low | -26.8 | -25.0 | -23.4 | dB | extracted | off bench (off_sp deck) |
-| abs(S22) at 2.45 GHz, en low | -3.2 | -2.8 | -2.5 | dB | extracted | off bench (off_sp deck) |
+| Cascode peak abs(Vgd), abs(Vds), en low, +3 dBm available | | 3.32, 3.42 | 3.63, 3.72 | V | extracted | off bench |
+| abs(S21) at 2.45 GHz, en low | -28.3 | -26.3 | -24.5 | dB | extracted | off bench (off_sp deck) |
+| abs(S22) at 2.45 GHz, en low | -4.2 | -3.7 | -3.4 | dB | extracted | off bench (off_sp deck) |
 
 The 10 uA that the host sources into iref still flows with en low, into the reference diode and
 on to vss; it is not part of the off current above. A host that turns its reference off with en
 gets the slower wake of the third line, set by its own ramp. **The worst off current over every
 run** is 6.60 nA, at fast transistors, 85 C and 3.0 V with low passives, one of the crossings that
-the off bench also ran (doc/crossings.md); among the locked corners it is 5.07 nA at ff_hot. The
-slowest wake over every run is 0.47 us (slow transistors, 85 C, 3.6 V, high passives).
+the off bench ran on the earlier core (doc/crossings.md); among the locked corners of this release
+it is 4.13 nA at ff_hot. The slowest wake over every run is 0.47 us (slow transistors, 85 C, 3.6 V,
+high passives, earlier core).
 
 ## Trim
 
@@ -235,26 +243,27 @@ supply current that joins the idle current to a class-B current. It has the macr
 en low it draws 6 nA and passes -26 dB of its input (not fitted; rounded from the off bench), and
 it switches at once. Its gain, saturation and supply
 current follow the trim code through the idle current. `model/corners.spice` holds the parameter
-set fitted at each corner. The model's output at the core's 12 dBm point is within 0.18 dB at every
+set fitted at each corner. The model's output at the core's 12 dBm point is within 0.14 dB at every
 corner, and at three codes that the fit never saw it is within 0.08 dB at tt. It carries no memory,
 no AM-to-PM and no port mismatch. doc/model.md gives its equations, parameters and limits, and
 doc/model_sweeps.md its sweeps at all sixteen codes.
 
 | model figure, trimmed code, fitted at each corner | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| Output power from +3 dBm available | 13.51 | 15.77 | 16.97 | dBm | model bench |
-| Small-signal gain | 11.59 | 13.24 | 14.90 | dB | model bench |
-| PAE at 12 dBm output | 26.39 | 28.30 | 30.31 | % | model bench |
-| Error at the core's 12 dBm point | 0.013 | 0.080 | 0.183 | dB | model bench |
+| Output power from +3 dBm available | 12.52 | 15.15 | 16.68 | dBm | model bench |
+| Small-signal gain | 11.10 | 12.88 | 14.74 | dB | model bench |
+| PAE at 12 dBm output | 25.26 | 27.11 | 28.95 | % | model bench |
+| Error at the core's 12 dBm point | 0.013 | 0.074 | 0.141 | dB | model bench |
 
 ## Electromigration
 
 The straps on the gain stage's drain and source path are sized for the drain current at +10 dBm
-available, 34.0 mA mean and 49.3 mA rms (ff_cold, held until vcas settles; large bench, extracted),
+available, 34.0 mA mean and 49.3 mA rms (ff_cold, held until vcas settles; large bench, extracted,
+first release; 33.8 and 48.1 mA in this release's run),
 at the kit's current-density limits at a 90 C junction (its technology LEF: 2.8 mA/um average on
 met1 and met2, 6.8 mA/um on met3 and met4, and per cut on the vias). Every strap is at least 1.5
 times under its limit there (doc/layout.md gives each strap). At the absolute-maximum input,
-+3 dBm, the drain draws 27.7 mA mean at ff_cold. The kit gives no limit for li, which carries up to
++3 dBm, the drain draws 27.8 mA mean at ff_cold. The kit gives no limit for li, which carries up to
 1.7 mA/um along the cascode's fingers. No lifetime was computed, and the limits do not cover
 junction temperatures above 90 C.
 
@@ -267,15 +276,26 @@ junction temperatures above 90 C.
   87.7 to 90.0 %). Both networks were tuned to the extracted core. An inductor of other Q or value
   moves the gain, the 12 dBm point and the PAE, so the networks must be rebuilt to these values.
 - **Drain feed.** The drain current reaches rfout only through match_out's choke, from a supply at
-  vdd's voltage. Decouple it at the choke. The drain alone draws 29.8 mA at +10 dBm available at
-  tt and 34.0 mA at ff_cold (large bench, extracted).
-- **vcas route.** The route from cascode_divider to pa_stage's vcas pin was simulated as 0.5 nH.
-  pa_stage carries the cascode's RF ground itself (Cvb, 10.9 pF, behind Rv, 100 ohm), so the route
-  does not set the stability: K stayed 1.60 at ff_cold for routes of 0 to 2 nH (development runs,
-  doc/failures.md, entry 50). Keep the route free of other RF currents.
-- **Ground.** All figures were simulated with vss on an ideal ground. In the review of the first
-  cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source return cost 0.3 dB of gain
-  at ss_hot, so the CS ground strap must reach the package ground directly.
+  vdd's voltage. Decouple it at the choke. The drain alone draws 28.6 mA at +10 dBm available at
+  tt and 33.8 mA at ff_cold (large bench, extracted).
+- **vcas route.** The route from cascode_divider to pa_stage's vcas pin was simulated as 0.5 nH
+  with 50 fF (the benches' fixture; the macro's netlist has no ideal part). pa_stage carries the
+  cascode's RF ground itself (Cvb, 10.9 pF, behind Rv, 100 ohm), so the route does not set the
+  stability: K stayed 1.60 at ff_cold for routes of 0 to 2 nH (development runs before Rd,
+  doc/failures.md, entry 50; the release checks 0.5 nH, row stability_k_route). The divider's own bypass Cb sits behind Rb (1.41 kohm), so it filters supply ripple
+  and stays off RF. Keep the route free of other RF currents.
+- **Ground.** The macro's vss carries the stage's RF return to the board's ground, where the
+  networks, the source and the load return. The inductance between the two must be at most
+  0.075 nH (with 0.05 ohm in series, and vdd on up to 1 nH and 0.1 ohm with the board's
+  decoupling beside the package). Up to 0.075 nH the least K from 0.5 to 20 GHz stays above 1 at
+  every corner; at 0.1 nH it is 0.52 at ff_cold, and at 0.2 nH, a few wire bonds, -0.10 at 5.8 GHz
+  (`make ground`, extracted; doc/failures.md, entry 66). That asks for flip-chip bumps or an exposed
+  pad with many down-bonds. The gain barely shows it (0.8 dB lower at ff_cold on 0.2 nH), so a
+  gain test of an assembled part does not prove it stable. Rd in pa_stage damps the cascode
+  gate's return and sets this limit; the part as first released was not stable on 0.025 nH. In
+  the review of the first cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source
+  return cost 0.3 dB of gain at ss_hot, so the CS ground strap must reach the package ground
+  directly.
 - **Resistance is not extracted.** The extraction carries capacitance only, so the resistance of
   the CS and CG gate and drain straps is not in any figure. The straps are drawn wide and short.
 - **Enable.** Drive en like the code pins, to 0 or vdd, with edges of 1 us or faster (the benches
@@ -298,7 +318,8 @@ synthesised, so no logic bench, reset test, OpenROAD flow or logic fault applies
 - Resistance extraction (capacitance only), and inductance of the layout.
 - Noise. ngspice has no periodic noise analysis, and no noise figure or phase noise is claimed.
 - Harmonics and spectral mask, AM-to-PM, and modulated signals.
-- The ground impedance on the extracted core (only the first cut's schematic, R16).
+- The ground bond's resistance beyond 0.05 ohm, and mutual inductance between the bonds (every
+  bond is a lone inductance in the fixture).
 - Supplies above 3.6 V and temperatures outside -40 to 85 C. Seven crossings of process, passives,
   supply and temperature beyond the five corners were run outside CI, and all seven met every row
   of the specification (doc/crossings.md).

@@ -9,13 +9,13 @@ drawn core (pa_stage, adaptive_bias and replica_mirror; doc/layout.md).
 
 | block | ports | job |
 |---|---|---|
-| pa_stage | in g d vcas vss | Cin to the gate g, CS nfet_01v8 under CG g5v0d10v5, Rf-Cf, gate clamp, the cascode's own bypass Cvb behind Rv |
+| pa_stage | in g d vcas vss | Cin to the gate g, CS nfet_01v8 under CG g5v0d10v5, Rf-Cf, gate clamp, the cascode's own bypass Cvb behind Rv, returned to vss through Rd |
 | adaptive_bias | g vrep en vdd vss | two subthreshold stages that raise g's mean with drive; with en low, g held at vss |
 | replica_mirror | ibias vcas vrep en vdd vss | a tenth of the CS-CG stack closed through a follower: sets vrep for the trimmed idle; off with en low |
 | trim_ladder | iref t0 t1 t2 t3 en ibias vdd vss | ibias = IREF (16 + code) / 8; the output cut with en low |
-| cascode_divider | en vdd vcas vss | vcas = 8/13 vdd from 13 res_high_po units behind a pMOS header; vcas at vss with en low |
+| cascode_divider | en vdd vcas vss | vcas = 8/13 vdd from 13 res_high_po units behind a pMOS header, bypassed by Cb behind Rb; vcas at vss with en low |
 | aucab_core (SPICE) | in d vcas ibias en vdd vss | the three drawn leaves |
-| aucab (SPICE, the macro) | rfin rfout vdd vss iref t0 t1 t2 t3 en | the core, the ladder and the divider |
+| aucab (SPICE, the macro) | rfin rfout vdd vss iref t0 t1 t2 t3 en | the core, the ladder and the divider; the benches run it as aucab_routed (benches/routed.spice) with the route between divider and core |
 
 **Departure:** the plan's port lists gain `en`, placed before vdd in every leaf that the enable
 path reaches (after the code pins in trim_ladder, and first in cascode_divider, whose only input it

@@ -474,12 +474,19 @@ not above it (row stress_safe).
     to 0.075 nH at every corner; 0.2 nH, the row stability_k_package, is out of reach with this
     stage on three recorded attempts (doc/r25_attempts), which each trade the function row at
     ss_hot for K. Rd costs 0.49 dB of gain and 1.01 dB of output from +3 dBm at ss_hot. Runs:
-    `make ground` on this release's extraction, trimmed. "Before" is the same layout with Cvb's
-    plate on vss, which gives the release's figures at 0 nH:
+    `make ground` on this release's extraction, trimmed; "after" with the divider's Cb and Rb in
+    place (entry 67). "Before" is the same layout with Cvb's plate on vss and no Cb, which gives
+    the release's figures at 0 nH:
 
     | vss bond | 0 | 0.05 | 0.1 | 0.15 | 0.2 | 0.3 | 0.4 | 0.5 nH |
     |---|---|---|---|---|---|---|---|---|
     | K before, ff_cold | 1.59 | -0.06 | -0.43 | -0.52 | -0.55 | -0.54 | -0.52 | -0.49 |
-    | K after, ff_cold | 1.78 | 1.92 | 0.53 | 0.08 | -0.10 | -0.23 | -0.27 | -0.28 |
+    | K after, ff_cold | 1.78 | 1.92 | 0.52 | 0.07 | -0.10 | -0.23 | -0.27 | -0.28 |
     | K before, ss_hot | 2.23 | 0.99 | -0.07 | -0.35 | -0.47 | -0.56 | -0.58 | -0.58 |
-    | K after, ss_hot | 2.64 | 2.82 | 1.99 | 1.17 | 0.58 | 0.08 | -0.12 | -0.22 |
+    | K after, ss_hot | 2.64 | 2.81 | 1.98 | 1.16 | 0.57 | 0.07 | -0.13 | -0.22 |
+67. **The divider's new bypass undid part of the damping (R30).** Cb (5.4 pF) straight from vcas
+    to vss made the divider's end of the route an RF ground, so Rv and the route formed a second
+    path from the cg bus to vss beside Cvb and Rd. The largest stable vss bond at ff_cold fell from
+    0.075 to 0.05 nH (`make ground`, extracted), for 5 % less ripple on vcas at 1 MHz. Fix: Rb, one
+    string unit (1.41 kohm), in series with Cb. It keeps the ripple at 1 MHz (5.51 mV for 10 mV on
+    vdd, div_ripple deck, tt) and brought the stable bond back to 0.075 nH at every corner.

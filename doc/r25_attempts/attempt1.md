@@ -8,7 +8,8 @@ Row stability_k_package (least Rollett K from 0.5 to 20 GHz with the macro's vss
   damped plate, the most that a layout could do.
 - Run: `make ground` (benches/sweeps/ground.py, variants rd20, rd30 and rd40_bus) on the extracted
   core of this release, trimmed, ff_cold and ss_hot, and the function deck at ss_hot on the same
-  copies.
+  copies. These runs came before the divider's Cb and Rb (doc/failures.md, entry 67); with them the
+  part as drawn gives the same figures within 0.01 (K -0.10 and 0.57 at 0.2 nH, 12.39 dBm).
 
 | Rd | K at 0.2 nH, ff_cold | K at 0.2 nH, ss_hot | largest stable L, ff_cold | gain at ss_hot, no package | Pout from +3 dBm, ss_hot |
 |---|---|---|---|---|---|

@@ -6,7 +6,8 @@ Row stability_k_package, as in attempt 1. doc/failures.md, entry 66.
   halved (a second Rf in parallel, 1.5 kohm), an RC snubber from the drain to vss (100 ohm and
   0.3 pF), or 50 ohm in series with the CS device's gate (behind Rgs).
 - Run: `make ground` (variants feedback_half, drain_rc, gate_series50), extracted core, trimmed,
-  ff_cold and ss_hot, and the function deck at ss_hot.
+  ff_cold and ss_hot, and the function deck at ss_hot. These runs came before the divider's Cb and Rb (doc/failures.md, entry 67); with them the
+  part as drawn gives the same figures within 0.01 (K -0.10 and 0.57 at 0.2 nH, 12.39 dBm).
 
 | change | K at 0.2 nH, ff_cold | K at 0.2 nH, ss_hot | gain at ss_hot, no package | Pout from +3 dBm, ss_hot |
 |---|---|---|---|---|

@@ -7,7 +7,8 @@ Row stability_k_package, as in attempt 1. doc/failures.md, entry 66.
   damped plate (body_vb) or onto its own source x (body_x), as a p-well isolated in deep n-well
   would allow, with Rd at 20 ohm and the cg bus's capacitance on the plate.
 - Run: `make ground` (variants body_vb_rd20 and body_x_rd20), extracted core, trimmed, ff_cold and
-  ss_hot, and the function deck at ss_hot.
+  ss_hot, and the function deck at ss_hot. These runs came before the divider's Cb and Rb (doc/failures.md, entry 67); with them the
+  part as drawn gives the same figures within 0.01 (K -0.10 and 0.57 at 0.2 nH, 12.39 dBm).
 
 | change | K at 0.2 nH, ff_cold | K at 0.2 nH, ss_hot | gain at ss_hot, no package | Pout from +3 dBm, ss_hot |
 |---|---|---|---|---|
