@@ -321,10 +321,11 @@ synthesised, so no logic bench, reset test, OpenROAD flow or logic fault applies
 - The ground bond's resistance beyond 0.05 ohm, and mutual inductance between the bonds (every
   bond is a lone inductance in the fixture).
 - Supplies above 3.6 V and temperatures outside -40 to 85 C. Seven crossings of process, passives,
-  supply and temperature beyond the five corners were run outside CI, and all seven met every row
-  of the specification (doc/crossings.md).
+  supply and temperature beyond the five corners were run outside CI on the earlier core, before
+  Rd, Cb and Rb, and all seven met every row of the specification then (doc/crossings.md); they
+  were not rerun on this release's core.
 - Device ratings during supply ramps were run outside CI only, for the CS device, M1 and the
   cascode (1 us ramps up and down, RF off, five corners; `make powerup`, doc/sweeps.md). All
-  stayed within their ratings, the CS gate at 1.48 V at most (ss_cold). The other devices were not
+  stayed within their ratings, the CS gate at 0.91 V at most (ss_cold, run on this release's core). The other devices were not
   watched, and no ramp faster than 1 us was run.
 - ESD and ageing.

@@ -169,22 +169,20 @@ for 19 us and ramps them back to 0 in 1 us, RF off, on the trimmed part. `make p
 the five corners from the start-up folders of the last `signoff run signoff/aucab.toml` (extracted
 core, that run's trimmed codes) and prints the peaks over the whole record. It watches the CS
 device, the sense device M1 and the cascode only, the devices that the large bench watches under
-drive. Run on 2026-12-23 after the sign-off run of that day:
+drive. Run on 2026-12-24 after the package-ground release run (Rd in pa_stage, Cb and Rb in the
+divider), the cascode's Vgd read on its gate bus cg and the CS device's Vgs against the vss pin:
 
 | corner | code | CS abs(Vgs) | CS abs(Vgd) | CS abs(Vds) | M1 abs(Vgs) | M1 abs(Vgd) | cascode abs(Vgd) | cascode abs(Vds) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1.303 | 1.280 | 0.968 | 0.889 | 0.889 | 2.102 | 3.063 |
-| ss_cold | 1000 | 1.479 | 1.466 | 0.707 | 1.025 | 1.025 | 2.045 | 2.985 |
-| ss_hot | 1000 | 1.390 | 1.362 | 0.800 | 0.952 | 0.952 | 2.066 | 2.954 |
-| ff_cold | 1001 | 1.213 | 1.191 | 1.130 | 0.826 | 0.826 | 2.108 | 3.096 |
-| ff_hot | 1001 | 1.099 | 1.068 | 1.227 | 0.746 | 0.746 | 2.140 | 3.027 |
+| tt | 1000 | 0.843 | 0.526 | 0.960 | 0.556 | 0.556 | 1.415 | 2.472 |
+| ss_cold | 1000 | 0.906 | 0.615 | 0.700 | 0.600 | 0.598 | 1.320 | 2.446 |
+| ss_hot | 1000 | 0.850 | 0.514 | 0.791 | 0.560 | 0.560 | 1.332 | 2.368 |
+| ff_cold | 1001 | 0.845 | 0.550 | 1.123 | 0.557 | 0.554 | 1.498 | 2.580 |
+| ff_hot | 1001 | 0.798 | 0.489 | 1.217 | 0.522 | 0.522 | 1.509 | 2.496 |
 
 Every peak stays within its rating (1.8 V for the thin-oxide devices; 5.5 V gate to drain and
-10.5 V drain to source for the cascode). The CS gate rises to 1.48 V at ss_cold while the bias
-settles, well above its 0.87 V idle, so a faster supply ramp would be worth a run before it is
-allowed. The other devices of the macro were not watched. This run was not repeated on the core of the first release (Cvb, the stiff
-divider, the wider straps).
-
-The table read the cascode's Vgd on the vcas pin. The deck now reads it on the gate bus cg inside
-pa_stage, behind Rv, as the large and off benches do. At tt on the schematic (code 1000, one run of
-the deck) the two readings differ by 2 mV, 1.361 V on cg against 1.359 V on vcas.
+10.5 V drain to source for the cascode). The earlier run (2026-12-23, on the core before the first
+release's changes) had the CS gate at up to 1.48 V at ss_cold while the bias settled; on this core
+it peaks at 0.91 V, close to its idle. We did not trace which change brought that down (the stiff
+divider and the cascode's local bypass came in the same step), and no ramp faster than 1 us was
+run. The other devices of the macro were not watched.
