@@ -291,7 +291,9 @@ junction temperatures above 90 C.
   every corner; at 0.1 nH it is 0.52 at ff_cold, and at 0.2 nH, a few wire bonds, -0.10 at 5.8 GHz
   (`make ground`, extracted; doc/failures.md, entry 66). That asks for flip-chip bumps or an exposed
   pad with many down-bonds. The gain barely shows it (0.8 dB lower at ff_cold on 0.2 nH), so a
-  gain test of an assembled part does not prove it stable. Rd in pa_stage damps the cascode
+  gain test of an assembled part does not prove it stable. With 50 ohm at both networks the part
+  on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (large bench on the package,
+  benches/package.toml, extracted), against 23.09 % on an ideal ground. Rd in pa_stage damps the cascode
   gate's return and sets this limit; the part as first released was not stable on 0.025 nH. In
   the review of the first cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source
   return cost 0.3 dB of gain at ss_hot, so the CS ground strap must reach the package ground
