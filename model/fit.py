@@ -85,6 +85,11 @@ def checked(pin_dbm, *columns, least=5):
     return pin, arrays
 
 
+# A join sharper than this is a step already. The fit of a part with no gain (a circuit fault) ran
+# to a knee of 1223, and the model's (classb y / idle)^knee then overflowed in the simulator.
+KNEE_MAX = 20.0
+
+
 def bounded_exp(value):
     return math.exp(min(max(float(value), -40.0), 40.0))
 
@@ -154,7 +159,7 @@ def fit_supply(pin_dbm, pdc_w, vdd_v, idle_a, transfer):
     amplitude = input_amplitude_v(pin)
 
     def unpack(q):
-        return Supply(idle_a, bounded_exp(q[0]), 1 + bounded_exp(q[1]))
+        return Supply(idle_a, bounded_exp(q[0]), 1 + min(bounded_exp(q[1]), KNEE_MAX - 1))
 
     def residuals(q):
         return 100 * (vdd_v * unpack(q).mean_a(transfer, amplitude) - pdc) / pdc
