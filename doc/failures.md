@@ -490,3 +490,10 @@ not above it (row stress_safe).
     0.075 to 0.05 nH (`make ground`, extracted), for 5 % less ripple on vcas at 1 MHz. Fix: Rb, one
     string unit (1.41 kohm), in series with Cb. It keeps the ripple at 1 MHz (5.51 mV for 10 mV on
     vdd, div_ripple deck, tt) and brought the stable bond back to 0.075 nH at every corner.
+68. **A circuit fault crashed the model instead of failing its row.** With the cascode gate on the
+    wrong divider tap (fault_circuit_model) the part gives about 1 dBm, and at ss_cold the supply
+    fit of its sweep ran to a knee of 1223; the model's (classb y / idle)^knee overflowed, ngspice
+    stopped with a timestep too small at rfout, and signoff counts a crashed run as no catch
+    (release run of the package-ground core). Cause: the knee was bounded only by the fit's
+    exp(40). Fix: the fit holds the knee at 20 at most (model/fit.py); the good part's knees are
+    2.4 to 3.1 at the five corners, so no fitted model moved.
