@@ -229,7 +229,7 @@ were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners (extracted, large bench)](large_corners.png)
 
-![Model against the extracted core at tt, five codes (make model-sweeps, on the core before the first release's changes and the shutdown mode)](model_vs_core.png)
+![Model against the extracted core at tt, five codes (make model-sweeps, on the package-ground release's core)](model_vs_core.png)
 
 ![S-parameters, K and abs(delta) against frequency at the five corners (extracted, sp bench)](sparams.png)
 
@@ -244,7 +244,7 @@ en low it draws 6 nA and passes -26 dB of its input (not fitted; rounded from th
 it switches at once. Its gain, saturation and supply
 current follow the trim code through the idle current. `model/corners.spice` holds the parameter
 set fitted at each corner. The model's output at the core's 12 dBm point is within 0.14 dB at every
-corner, and at three codes that the fit never saw it is within 0.08 dB at tt. It carries no memory,
+corner, and at three codes that the fit never saw it is within 0.10 dB at tt. It carries no memory,
 no AM-to-PM and no port mismatch. doc/model.md gives its equations, parameters and limits, and
 doc/model_sweeps.md its sweeps at all sixteen codes.
 

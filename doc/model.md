@@ -107,11 +107,13 @@ figures. The model's small-signal gain is 0.13 to 0.23 dB below the core's gain 
 fit's largest residuals (0.19 to 0.36 dB) sit at the low drive steps, at -10 dBm at four corners.
 
 `make model-sweeps` then runs the model at all sixteen codes of every corner (doc/model_sweeps.md,
-a generated table). Every one of the 80 sweeps reaches 12 dBm, with a PAE there of 26.3 % (ff_hot,
-code 1111) to 32.0 % (ss_cold, code 0000). The only misses are the gain at ss_hot with codes 0000
-and 0001 (9.31 and 9.67 dB against 10 dB). A part is trimmed near code 1000, so these codes are not
-used at that corner. At tt the core was run at three codes that the fit never saw (0100, 1100,
-1111), and the model's output at the core's 12 dBm point was within 0.08 dB at all three.
+a generated table; run on 2026-12-24 on the package-ground release's core). Every one of the 80
+sweeps reaches 12 dBm, with a PAE there of 24.8 % (ff_hot, code 1111) to 29.9 % (ss_cold, code
+0000). The only misses are the gain at ss_hot with codes 0000 to 0100 (8.53 to 9.93 dB against
+10 dB) and at ff_hot with code 0000 (9.91 dB). Rd in pa_stage took 0.5 dB of gain at ss_hot, so
+one more code there falls under 10 dB than before. A part is trimmed near code 1000, so these codes
+are not used at those corners. At tt the core was run at three codes that the fit never saw (0100,
+1100, 1111), and the model's output at the core's 12 dBm point was within 0.10 dB at all three.
 
 ![Model against the extracted core at tt, five codes](model_vs_core.png)
 
