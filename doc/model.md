@@ -110,8 +110,8 @@ fit's largest residuals (0.19 to 0.36 dB) sit at the low drive steps, at -10 dBm
 a generated table; run on 2026-12-24 on the package-ground release's core). Every one of the 80
 sweeps reaches 12 dBm, with a PAE there of 24.8 % (ff_hot, code 1111) to 29.9 % (ss_cold, code
 0000). The only misses are the gain at ss_hot with codes 0000 to 0100 (8.53 to 9.93 dB against
-10 dB) and at ff_hot with code 0000 (9.91 dB). Rd in pa_stage took 0.5 dB of gain at ss_hot, so
-one more code there falls under 10 dB than before. A part is trimmed near code 1000, so these codes
+10 dB) and at ff_hot with code 0000 (9.91 dB). Rd in pa_stage took 0.5 dB of gain at ss_hot, where
+codes 0000 and 0001 alone missed before. A part is trimmed near code 1000, so these codes
 are not used at those corners. At tt the core was run at three codes that the fit never saw (0100,
 1100, 1111), and the model's output at the core's 12 dBm point was within 0.10 dB at all three.
 
