@@ -85,8 +85,8 @@ The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), 
 extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
 `signoff/aucab.toml` the four circuit faults are caught: trim_ladder's code pins t2 and t3 swapped,
 by the trim's rejection (row trim_accepted); the cascode gate tied to the wrong divider tap, by the
-model's output power from +3 dBm (row model_function; 2.0 dBm at ss_cold in a run of the model
-bench on the patched copy); the divider's header on the wrong phase of en, which leaves the
+model's output power from +3 dBm (row model_function; 0.75 dBm at ss_cold in a run of the model
+bench on the patched copy, once the fit bounded its knee, failures 68); the divider's header on the wrong phase of en, which leaves the
 enabled part with no idle current, by the trim's rejection (row trim_accepted; aimed first at
 off_current, where it was not caught, since every trimmed bench stops at the trim of a dead part);
 and the header's gate left on vss, by the off current (row off_current; 139 to 235 uA in a run of
