@@ -150,8 +150,8 @@ to 90.0 %; small-signal gain 11.4 to 15.1 dB (sp bench); drain capacitance 0.640
 rms at ff_cold, under the 34.0 and 49.3 mA that the straps are sized for (doc/layout.md).
 
 Rd, the damping that the package ground needs, costs the part at ss_hot: 0.49 dB of gain, 1.0 dB
-of output from +3 dBm (12.39 dBm against 13.39 at the previous release) and 1.2 points of PAE at
-3.6 V (23.09 % against 24.29 %). Its compression at the 12 dBm point at ss_hot is now 0.82 dB,
+of output from +3 dBm (12.39 dBm against 13.39 at the previous release), and PAE at the 12 dBm
+point falls from 27.71 to 25.01 % at 3.0 V and from 24.29 to 23.09 % at 3.6 V. Its compression at the 12 dBm point at ss_hot is now 0.82 dB,
 where the adaptive bias still held an expansion before.
 
 **The worst PAE over every run** is 23.09 %, at slow transistors, high passives, 85 C and 3.6 V

@@ -66,7 +66,9 @@ is). pa_stage keeps its ports: the bias around it takes both of its gates to vss
   Cvb's plate as its own net vb and an li sheet on vb under the cg bus, so that the bus's
   capacitance to vss fell from 614 to 89 fF, since any undamped capacitance there undoes the
   fix. With Rd the part is stable to 0.075 nH of ground inductance at every corner (vdd on 1 nH),
-  for 0.49 dB of gain and 1.01 dB of output from +3 dBm at ss_hot (`make ground`, extracted). We
+  for 0.49 dB of gain and 1.01 dB of output from +3 dBm at ss_hot (`make ground`, extracted), and
+  PAE at the 12 dBm point at ss_hot fell from 27.71 to 25.01 % at 3.0 V and from 24.29 to 23.09 % at
+  3.6 V (release runs before and after, which also differ by Cb and Rb in the divider). We
   did not reach 0.2 nH: damping enough for ff_cold loses the function row at ss_hot, because the
   cascode gate's displacement current under drive flows through the same resistance (three
   attempts in doc/r25_attempts). With the gate damped, the 171 fF from the d strap to the cg bus
