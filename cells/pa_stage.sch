@@ -115,6 +115,6 @@ T {Rd W 5.73 L 0.51, ten in parallel: 10 ohm in Cvb's return.
 A bond inductance in vss sits in the CG gate's path to the
 load's ground and makes the stage unstable (R25). 10 ohm takes
 the largest stable ground inductance from under 0.025 to
-0.075 nH at ff_cold for 0.8 dB of output at ss_hot; more
+0.075 nH at ff_cold for 1.0 dB of output at ss_hot; more
 damping costs the function row (doc/r25_attempts)} 680 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 665 100 1 0 {name=l11 lab=cg}

@@ -95,7 +95,10 @@ def edited_cells(cells, edits):
     if not re.search(r"\bvb\b", body):
         sys.exit("ground.py: pa_stage has no net vb (Cvb's damped plate): rebuild the extraction")
     for edit in edits:
-        body = edit(body)
+        edited = edit(body)
+        if edited == body:
+            sys.exit(f"ground.py: the edit {edit.__qualname__} found nothing to change in pa_stage")
+        body = edited
     return cells[:head_end] + body + cells[end:]
 
 
@@ -103,7 +106,9 @@ def corner_run(corner):
     """The sp bench once at this corner; its folder gives the header, the cells and the trimmed code."""
     out = ROOT / "build/ground" / corner
     folder = out / "spec/sp" / corner
-    if not (folder / "command.log").exists():
+    sources = [*ROOT.glob("build/extracted/merged/*.spice"), *ROOT.glob("build/cells/*.spice")]
+    log_path = folder / "command.log"
+    if not log_path.exists() or any(path.stat().st_mtime > log_path.stat().st_mtime for path in sources):
         subprocess.run(["signoff", "sim", "signoff/aucab.toml", "sp", "--corner", corner, "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True)
     log = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""

@@ -497,3 +497,14 @@ not above it (row stress_safe).
     (release run of the package-ground core). Cause: the knee was bounded only by the fit's
     exp(40). Fix: the fit holds the knee at 20 at most (model/fit.py); the good part's knees are
     2.4 to 3.1 at the five corners, so no fitted model moved.
+69. **Wide-metal spacing at the first drawing of Rd.** The first layout of pa_stage with Rd and
+    its RF ground bar failed the KLayout deck's m2.3ab (once) and m3.3cd (three times), and Magic's
+    met3.3d (15) and met2.3b (4): the new bar's wide met2 and met3 stood too close to vb's plate
+    and the vcas riser. Fix: the bar's met3 keeps 0.4 um from vb's, and the via fields were
+    trimmed to suit. Run: `signoff run signoff/aucab_core.toml --only drc,lvs`, then clean.
+70. **Taking Cw_vcas out of the divider broke a planted fault's patch.** tests/faults/
+    cascode_wrong_tap.patch carried the lines around Cw_vcas as its context, so after R26 it no
+    longer applied to cells/cascode_divider.sch, and fault_circuit_model could not have run. It
+    was found by applying every patch to a copy of the tree. Fix: Cb was drawn on the same vcas
+    wire, which gives the patch its context again; every patch was applied to a copy of the final
+    tree before the release run.
