@@ -154,13 +154,14 @@ of output from +3 dBm (12.39 dBm against 13.39 at the previous release), and PAE
 point falls from 27.71 to 25.01 % at 3.0 V and from 24.29 to 23.09 % at 3.6 V. Its compression at the 12 dBm point at ss_hot is now 0.82 dB,
 where the adaptive bias still held an expansion before.
 
-**The worst PAE over every run** is 23.09 %, at slow transistors, high passives, 85 C and 3.6 V
+**The worst PAE over every run on this core** is 23.09 %, at slow transistors, high passives, 85 C and 3.6 V
 (row pae_ss_hot_3v6, large bench of the same run). The locked corners' worst is 25.01 % (ss_hot).
 On the package (vss on 0.2 nH, vdd on 1 nH), the same point gives 23.28 %, 11.44 dB of
 small-signal gain and the 12 dBm point at -0.83 dBm available (the large bench on the package,
-`signoff sim benches/package.toml large_package --corner ss_hot --at vdd=3.6`, outside CI). Its
-50 ohm terminations keep it from oscillating there, but K on that package is below 1 (R25). The crossings (doc/crossings.md) were run on the earlier core and are
-not repeated here.
+`signoff sim benches/package.toml large_package --corner ss_hot --at vdd=3.6`, outside CI). That
+run was not checked for oscillation beyond its figures, and K on that package is below 1 (R25).
+The crossings (doc/crossings.md) were run on the earlier core and not repeated on this one, so
+this worst covers the locked corners and that row only.
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners](doc/large_corners.png)
 
