@@ -55,7 +55,9 @@ must stay under 0.075 nH. The datasheet is
 From `signoff run --release` on `signoff/aucab.toml` and `signoff/aucab_core.toml` in the work tree
 (2026-12-24, the package-ground release), the tables `build/signoff/*/spec/table.md` of that run.
 Every bench there has the macro's vss on an ideal ground except the sp bench's package pass.
-`.ci/run` on a fresh clone of commit 325b01f, the last that changed code, with an empty HOME
+`.ci/run` on a fresh clone of commit 325b01f (later commits change the sweep script
+benches/sweeps/ground.py, which CI does not run, a note in pa_stage.sch that leaves its netlist as
+it was, and docs), with an empty HOME
 ran the main job, then gave the same two tables to the last digit and exit 0 (4004 s on 8 cores
 shared with the release run, which ran at the same time; CI alone took 1876 s at the previous
 release, before the main job joined it). Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
