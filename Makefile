@@ -31,13 +31,14 @@ build/cells/subckt/%.spice: build/cells/%.spice
 	@mkdir -p build/cells/subckt
 	sed 's/^\*\*\.\(subckt\|ends\)/.\1/; /^\.end$$/d' $< > $@
 
-# The drawn core: one Magic script places, wires and labels the three leaves and writes their GDS.
-layout: $(GDS)
+# The drawn macro: one Magic script places, wires and labels the leaves and the top cell aucab,
+# one part a run, each into its own GDS.
+layout: $(GDS) build/layout/aucab.gds
 
-$(GDS) &: layout/aucab_core.tcl
-	@mkdir -p build/layout && rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/aucab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@for gds in $(GDS); do [ -s $$gds ] || { echo "Magic wrote no $$gds"; tail -20 build/layout/magic.log; exit 1; }; done
+build/layout/%.gds: layout/aucab_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	AUCAB_PART=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@[ -s $@ ] || { echo "Magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # Magic's extraction of each drawn leaf (capacitance only) through signoff's match, then its parallel
 # fingers merged into one device each: the benches simulate that netlist, about three times faster

@@ -66,7 +66,7 @@ proc tag {name layer x1 y1 x2 y2 {index 0}} {
     if {$index} { port make $index }
 }
 
-proc draw_pa_stage {outdir} {
+proc draw_pa_stage {} {
     cellname create pa_stage
     load pa_stage
 
@@ -425,10 +425,9 @@ proc draw_pa_stage {outdir} {
     tag k metal3 -12.0 [expr {$yclamp + 5.2}] -10.0 [expr {$yclamp + 6.8}]
 
     select clear
-    gds write $outdir/pa_stage.gds
 }
 
-proc draw_adaptive_bias {outdir} {
+proc draw_adaptive_bias {} {
     load adaptive_bias -silent
     box values 0 0 0 0
 
@@ -743,10 +742,9 @@ proc draw_adaptive_bias {outdir} {
     tag enb metal3 2.45 33.0 2.75 33.6
 
     select top cell
-    gds write $outdir/adaptive_bias.gds
 }
 
-proc draw_replica_mirror {outdir} {
+proc draw_replica_mirror {} {
     load replica_mirror -silent
 
     # p mirror row: the halves of Mpo either side of Mpd, Mpn at the end, rings shared
@@ -1013,11 +1011,132 @@ proc draw_replica_mirror {outdir} {
     tag rcs_d metal2 31.0 6.0 31.0 6.0
     tag enb metal2 30.0 30.65 30.0 30.65
 
-    gds write $outdir/replica_mirror.gds
 }
 
-drc off
-foreach cell {pa_stage adaptive_bias replica_mirror} {
-    draw_$cell build/layout
+# a leaf placed as instance `name`, its bounding box's lower-left corner at (x, y), flipped
+# left to right if asked
+proc put {cell name x y {flip 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    if {$flip} { sideways }
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
 }
+
+# met2 under a met4 lane, joined by via2 and via3
+proc drop {x1 y1 x2 y2} {
+    rect {metal2 metal3 metal4} $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc draw_aucab {} {
+    load aucab -silent
+
+    # The replica mirror, flipped so that its ports face the lanes, with its CS row
+    # in line with pa_stage's: both rows' centres at y 10.285
+    set rw 111.675
+    put replica_mirror xrm 0 4.5 1
+
+    # lanes between the replica and pa_stage, on met4
+    set lanes {vdd 2.0 vss 3.0 en 1.0 ibias 1.0 vrep 1.0 vcas 3.0}
+    set x [expr {$rw + 2.0}]
+    foreach {net width} $lanes {
+        set lane($net) [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width + 1.0}]
+    }
+    set px [expr {$x + 1.0}]
+    # pa_stage's own origin: its outline starts at x -32.4
+    set ox [expr {$px + 32.4}]
+    set oy 3.0
+    put pa_stage xpa $px $oy
+
+    # adaptive_bias above pa_stage, its g over pa_stage's g riser
+    set ax [expr {$ox - 22.5}]
+    set ay [expr {$oy + 91.9}]
+    put adaptive_bias xab $ax $ay
+    rect metal4 [expr {$ox + 23.2}] [expr {$oy + 89.0}] [expr {$ox + 26.0}] [expr {$ay + 1.5}]
+
+    set top [expr {$ay + 60.0 + 4.0}]
+    set right [expr {$ox + 200.8}]
+
+    # the lanes' extents
+    set span(vdd) [list 79.05 [expr {$ay + 60.0}]]
+    set span(vss) [list 3.0 [expr {$ay + 17.6}]]
+    set span(en) [list 55.35 [expr {$ay + 24.75}]]
+    set span(ibias) [list 9.0 80.0]
+    set span(vrep) [list 1.0 [expr {$ay + 41.7}]]
+    set span(vcas) [list 0.5 80.0]
+    foreach {net width} $lanes {
+        lassign $lane($net) x1 x2
+        lassign $span($net) y1 y2
+        rect metal4 $x1 $y1 $x2 $y2
+    }
+
+    # replica taps: its ports on met2 at its right edge
+    foreach {net y1 y2} {vss 5.8 8.0 ibias 9.0 10.4 vcas 28.6 29.4 en 55.35 56.05 vdd 79.05 80.55} {
+        lassign $lane($net) x1 x2
+        rect metal2 [expr {$rw - 1.0}] $y1 $x1 $y2
+        drop $x1 $y1 $x2 $y2
+    }
+
+    # vrep leaves the replica's bottom on met3, runs on met2 to its lane
+    set xv [expr {$rw - 39.9 + 0.5 - 0.5}]
+    rect metal3 [expr {$rw - 40.4}] 1.0 [expr {$rw - 39.2}] 5.0
+    rect via2 [expr {$rw - 40.3}] 1.1 [expr {$rw - 39.3}] 2.4
+    lassign $lane(vrep) x1 x2
+    rect metal2 [expr {$rw - 40.4}] 1.0 $x1 2.5
+    drop $x1 1.0 $x2 2.5
+
+    # adaptive_bias taps: its ports on met2 at its left edge
+    foreach {net y1 y2} {vss 16.0 17.6 en 24.25 24.75 vrep 41.2 41.7 vdd 58.0 60.0} {
+        lassign $lane($net) x1 x2
+        set y1 [expr {$ay + $y1}]
+        set y2 [expr {$ay + $y2}]
+        if {$y2 - $y1 < 1.0} { set y2 [expr {$y1 + 1.0}] }
+        rect metal2 $x1 $y1 [expr {$ax + 1.0}] $y2
+        drop $x1 $y1 $x2 $y2
+    }
+
+    # vcas: down its lane and along a met2 channel under pa_stage to its vcas pin
+    lassign $lane(vcas) x1 x2
+    drop $x1 0.5 $x2 2.0
+    rect metal2 $x1 0.5 [expr {$ox + 106.0}] 2.0
+    rect metal2 [expr {$ox + 104.5}] 0.5 [expr {$ox + 106.0}] [expr {$oy + 0.5}]
+
+    # vss: the lane to pa_stage's RF ground strap on met3
+    lassign $lane(vss) x1 x2
+    rect metal3 $x1 $oy [expr {$ox - 20.0}] [expr {$oy + 3.0}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$oy + 0.1}] [expr {$x2 - 0.1}] [expr {$oy + 2.9}]
+
+    # rfin: up to met5 on pa_stage's in stub, and straight over the replica to the left edge
+    rect {metal3 metal4 metal5} [expr {$ox - 32.4}] [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
+    rect via3 [expr {$ox - 32.2}] [expr {$oy + 48.2}] [expr {$ox - 28.6}] [expr {$oy + 51.8}]
+    rect via4 [expr {$ox - 32.0}] [expr {$oy + 48.4}] [expr {$ox - 28.8}] [expr {$oy + 51.6}]
+    rect metal5 0 [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
+
+    # pins
+    tag rfin metal5 0 [expr {$oy + 48.0}] 1.0 [expr {$oy + 52.0}] 1
+    tag rfout metal3 [expr {$right - 0.5}] [expr {$oy + 72.5}] $right [expr {$oy + 78.0}] 2
+    set index 4
+    foreach {x1 x2} {55.0 70.0 75.0 90.0 130.0 145.0} {
+        rect metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] [expr {$oy + 3.0}]
+        tag vss metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] 0.5 $index
+    }
+
+}
+
+# One part a run (AUCAB_PART: a leaf's name, or aucab for the macro with its five leaves), and one
+# GDS write a run: Magic loses the res_high_po implant (RPM) of a cell that it writes a second time.
+set part $env(AUCAB_PART)
+drc off
+if {$part eq "aucab"} {
+    foreach leaf {pa_stage adaptive_bias replica_mirror} {
+        draw_$leaf
+    }
+}
+draw_$part
+gds write build/layout/$part.gds
 quit -noprompt
