@@ -7,8 +7,9 @@ XSCHEM    := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC
 PYTHON    ?= python3
 SIGNOFF   := signoff
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
-# The two leaves that stay schematic, as real subcircuits for the core bench
-SUBCKTS   := build/cells/subckt/trim_ladder.spice build/cells/subckt/cascode_divider.spice
+# Every leaf as a real subcircuit, for the macro's netlist
+SUBCKTS   := $(CELLS:%=build/cells/subckt/%.spice)
+MACRO     := build/macro/aucab.spice
 DRAWN     := pa_stage adaptive_bias replica_mirror
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
@@ -19,7 +20,7 @@ SIGNOFF_NEEDS := netlists layout extracted model
 .PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup ground crossings plots model-sweeps merge-error clean
 all: netlists layout extracted model
 
-netlists: $(NETLISTS) $(SUBCKTS)
+netlists: $(NETLISTS) $(SUBCKTS) $(MACRO)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
@@ -30,6 +31,11 @@ build/cells/%.spice: cells/%.sch
 build/cells/subckt/%.spice: build/cells/%.spice
 	@mkdir -p build/cells/subckt
 	sed 's/^\*\*\.\(subckt\|ends\)/.\1/; /^\.end$$/d' $< > $@
+
+# The macro's netlist for its LVS, in one file: the five leaves, then the SPICE levels above them
+$(MACRO): $(SUBCKTS) netlists/aucab_core.spice netlists/aucab.spice
+	@mkdir -p build/macro
+	{ cat $(SUBCKTS); sed '/^\.include/d' netlists/aucab_core.spice netlists/aucab.spice; } > $@
 
 # The drawn macro: one Magic script places, wires and labels the leaves and the top cell aucab,
 # one part a run, each into its own GDS.
@@ -43,8 +49,13 @@ build/layout/%.gds: layout/aucab_core.tcl
 # Magic's extraction of each drawn leaf (capacitance only) through signoff's match, then its parallel
 # fingers merged into one device each: the benches simulate that netlist, about three times faster
 # than finger by finger, with every extracted capacitance kept.
-EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
+EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice) build/extracted/merged/aucab.spice
 extracted: $(EXTRACTED)
+
+# The macro as one flat extraction, through its own configuration
+build/extracted/merged/aucab.spice: build/layout/aucab.gds $(MACRO) benches/merged.py
+	$(SIGNOFF) extract signoff/aucab_macro.toml aucab
+	$(PYTHON) benches/merged.py build/extracted/aucab.spice $@
 
 build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice benches/merged.py
 	$(SIGNOFF) extract benches/extraction.toml $*
@@ -93,6 +104,7 @@ test:
 check: $(SIGNOFF_NEEDS) test
 	status=0; \
 	$(SIGNOFF) run signoff/aucab_core.toml || status=$$?; \
+	$(SIGNOFF) run signoff/aucab_macro.toml || status=$$?; \
 	$(SIGNOFF) run signoff/aucab.toml || status=$$?; \
 	$(MAKE) --no-print-directory plots-check || status=$$?; \
 	exit $$status

@@ -89,12 +89,13 @@ class TesterError(RuntimeError):
     pass
 
 
-def deck(header, netlist):
-    """The whole fixture deck: models, the leaf cells, the SPICE levels and networks, the socket."""
+def deck(header, netlist, routed="routed.spice"):
+    """The whole fixture deck: models, the leaf cells, the SPICE levels and networks, the socket.
+    routed is the part's level: routed.spice, or macro_routed.spice around the macro's extraction."""
     lines = ["* Aucab on the simulated tester",
              f'.include "{header}"',
              f'.include "{netlist}"']
-    for name in ("routed.spice", "match_in.spice", "match_out.spice"):
+    for name in (routed, "match_in.spice", "match_out.spice"):
         lines.append(f'.include "{ROOT / "benches" / name}"')
     lines.append(FIXTURE.format(t_settle=T_SETTLE, t_code=T_CODE, t_ramp=T_RAMP))
     return "\n".join(lines)
@@ -109,10 +110,10 @@ def check_readback(phase, asked_temp_c, read_temp_c, asked_vdd_v, read_vdd_v):
 
 
 class SimulatedTester:
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, routed="routed.spice"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.text = deck(header, netlist)
+        self.text = deck(header, netlist, routed)
         (self.folder / "tester.sp").write_text(self.text + "\n.end\n")
         self.spice = Session()
         self.spice.load(self.text)

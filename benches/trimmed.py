@@ -394,11 +394,34 @@ def post_sp(folder, _params, log, ctx):
                       "k_min_driven": float(k.min()), "delta_max_driven": float(delta.max())}
 
 
+def post_macro_large(folder, params, _log, _ctx):
+    """Pout and PAE at the 12 dBm point, from the load and the supplies alone: the macro's flat
+    extraction has none of the leaves' inner nets that the large bench's other figures read."""
+    wave = rawfile.read(folder / "large.raw")
+    time, supplies = wave["time"], _supplies(wave)
+    pins, pouts, paes = [], [], []
+    for pin_dbm, start, stop in staircase(wave, params, LARGE_STEPS_DBM):
+        pout_w = rf.pout_w(time, wave["v(load)"], start, stop)
+        pins.append(pin_dbm)
+        pouts.append(rf.dbm(pout_w))
+        paes.append(rf.pae_pct(pout_w, rf.watts(pin_dbm), rf.pdc_w(time, supplies, start, stop)))
+    figures = {"pout_max_dbm": max(pouts)}
+    try:
+        at = rf.point_at(pins, pouts)
+    except ValueError as error:
+        print(f"note: no 12 dBm point: {error}")
+        return figures
+    return figures | {"pin_12dbm_dbm": at, "pae_pct": rf.value_at(pins, paes, at)}
+
+
 POST = {"function": post_function, "large": post_large, "sp": post_sp, "startup": post_startup, "loop": post_loop,
-        "off": post_off, "large_package": post_large}
-# Benches that run another's deck with the package of the sp bench's second pass (outside CI,
-# benches/package.toml): the macro's vss on 0.2 nH and 0.05 ohm, vdd on 1 nH and 0.1 ohm.
-ON_PACKAGE = {"large_package": "large"}
+        "off": post_off, "large_package": post_large, "macro_large": post_macro_large}
+# Benches that run another's deck with the package of the sp bench's second pass: the macro's vss
+# on 0.2 nH and 0.05 ohm, vdd on 1 nH and 0.1 ohm. large_package runs outside CI
+# (benches/package.toml); macro_large runs on the drawn macro's own extraction
+# (signoff/aucab_macro.toml), trimmed through macro_routed.spice, with the deck's inner probes left out.
+ON_PACKAGE = {"large_package": "large", "macro_large": "large"}
+ON_MACRO = ("macro_large",)
 PACKAGE_PARAMS = ".param pkg_lvss=0.2n pkg_rvss=0.05 pkg_lvdd=1n pkg_rvdd=0.1"
 
 
@@ -409,7 +432,8 @@ def main():
     header, netlist, folder = tester.environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
     # 1. the product trim at 27 C, 3.3 V
-    part = tester.SimulatedTester(header, netlist, folder / "trim")
+    routed = "macro_routed.spice" if bench in ON_MACRO else "routed.spice"
+    part = tester.SimulatedTester(header, netlist, folder / "trim", routed)
     try:
         part.set_conditions(27.0, 3.3)
         result = trim.trim(part.measure)
@@ -424,6 +448,11 @@ def main():
     deck = folder / f"{source}.sp"
     cells = loop_break(netlist, folder) if bench == "loop" else netlist
     text = compose(source, header, cells, result.code, vdd)
+    if bench in ON_MACRO:
+        macro = text.replace('fixture.spice"', 'macro_fixture.spice"')
+        text = "\n".join(line for line in macro.split("\n") if "xdut." not in line)
+        if macro.count("macro_fixture.spice") != 1:
+            raise BenchError(f"the {source} deck does not include fixture.spice once")
     if bench in ON_PACKAGE:
         text = text.replace("\n.end\n", f"\n{PACKAGE_PARAMS}\n.end\n")
     deck.write_text(text)

@@ -1139,4 +1139,8 @@ if {$part eq "aucab"} {
 }
 draw_$part
 gds write build/layout/$part.gds
+if {$part eq "aucab"} {
+    # the macro's abstract: its pins, and every other shape as an obstruction
+    lef write build/layout/aucab.lef -hide
+}
 quit -noprompt
