@@ -1016,8 +1016,130 @@ proc draw_replica_mirror {outdir} {
     gds write $outdir/replica_mirror.gds
 }
 
+proc draw_cascode_divider {outdir} {
+    load cascode_divider -silent
+
+    # String: R1 to R13 and Rb as sixteen res_high_po units in one ring, a dummy at each end.
+    # Left to right: dummy, Rb, R13 ... R6, R5 ... R1, dummy, so vcas (R5 to R6) falls at the bottom
+    # between units 9 and 10 and R1's top end faces the header
+    set xrow 50.4
+    set yrow 17.445
+    place res_high_po_5p73 Rstring 0 0 w 5.73 l 23.6 nx 16 viagb 100 viagt 100
+    centre $xrow $yrow
+    set bottom [list [expr {$yrow - 13.82}] [expr {$yrow - 11.775}]]
+    set top [list [expr {$yrow + 11.775}] [expr {$yrow + 13.82}]]
+
+    # Cb: three 30 x 30 units above the string, centred over it
+    place cap_mim_m3_1 Cb 0 0 w 30 l 30 nx 3
+    centre 49.3 48.0
+
+    # header and the en inverter in the column right of Cb
+    place pfet_g5v0d10v5 Mhd 0 0 w 10 l 0.5 nf 10 topc 1 botc 0 viagl 100
+    centre 106.0 49.0
+    place pfet_g5v0d10v5 Mip 0 0 w 2 l 0.5 nf 1 topc 1 botc 0 viagl 100
+    centre 104.0 60.0
+    place nfet_g5v0d10v5 Min 0 0 w 1 l 0.5 nf 1 topc 1 botc 0 viagr 100
+    centre 110.0 60.52
+
+    # supply rails
+    rect metal2 0 0 114.0 3.0
+    rect metal2 0 63.7 106.3 66.2
+
+    # series joins at alternate ends; unit k is 6.21 um from the next
+    foreach {k end} {13 bottom 11 bottom 9 bottom 7 bottom 5 bottom 3 bottom
+                     12 top 10 top 8 top 6 top 4 top 2 top 0 bottom 1 bottom} {
+        set x [expr {$xrow - 49.42 + 6.21 * $k}]
+        rect metal1 $x [lindex [set $end] 0] [expr {$x + 11.9}] [lindex [set $end] 1]
+    }
+
+    # ring to the vss rail along its bottom; vss heads (dummies, Rb, R13) onto the ring's met1
+    rect metal1 0.3 2.6 100.5 3.2
+    rect via1 0.5 2.64 100.3 2.96
+    foreach k {0 1 2 15} {
+        set x [expr {$xrow - 49.42 + 6.21 * $k}]
+        rect metal1 $x 2.6 [expr {$x + 5.69}] [lindex $bottom 0]
+    }
+    foreach k {0 15} {
+        set x [expr {$xrow - 49.42 + 6.21 * $k}]
+        rect metal1 $x [lindex $top 1] [expr {$x + 5.69}] [expr {$yrow + 14.45}]
+    }
+
+    # vcas: from the R5-R6 join on a 4 um met3 strap to the port column at the bottom right
+    rect via1 58.0 3.9 67.6 5.4
+    rect metal2 57.9 3.8 67.7 5.5
+    rect via2 58.0 3.9 67.6 5.4
+    rect metal3 57.8 3.4 106.0 7.4
+    rect metal3 102.0 0 106.0 30.0
+    rect metal4 102.0 26.0 106.0 32.5
+    rect via3 102.1 26.1 105.9 29.9
+
+    # Cb's top plates joined on met4 under the array, 0.36 um clear of the bottom-plate contacts.
+    # The bar stays off the bottom plates' met3, which it would add to Cb
+    rect metal4 13.0 30.5 106.0 32.5
+    foreach x1 {13.0 33.765 66.825} x2 {30.315 63.375 96.435} {
+        rect metal4 $x1 32.4 $x2 33.3
+    }
+
+    # Cb's bottom plates joined on met3 across the gaps between units, and down to Rb's top end
+    rect metal3 32.0 45.0 33.5 51.0
+    rect metal3 65.1 45.0 66.6 51.0
+    rect metal3 7.9 30.8 12.1 32.8
+    rect via1 8.0 29.5 12.0 30.9
+    rect metal2 7.9 29.4 12.1 32.0
+    rect via2 8.0 30.9 12.0 31.9
+
+    # top: R1's top end up the column to the header's drains
+    rect via1 89.5 29.5 92.5 30.9
+    rect metal2 89.3 29.4 100.8 31.0
+    rect metal2 99.6 29.4 100.8 46.4
+    rect metal2 99.6 44.2 109.4 46.4
+    strips 106.0 10 0.79 1 44.3 46.3
+
+    # Mhd sources and ring to vdd
+    rect metal2 99.6 51.2 110.2 53.4
+    strips 106.0 10 0.79 0 51.3 53.3
+    rect metal2 99.6 51.2 100.8 63.7
+    rect metal1 100.0 51.4 101.495 53.2
+    rect via1 100.1 51.5 100.6 53.1
+
+    # enb: inverter drains down to Mhd's gate bar
+    rect metal1 102.215 54.025 109.785 54.255
+    cut via1 106.395 54.14 0.26 0.32
+    cut via1 104.395 60.35 0.26 0.5
+    cut via1 109.605 60.35 0.26 0.5
+    rect metal2 104.2 60.05 109.8 60.65
+    rect metal2 106.195 53.98 106.595 60.65
+
+    # en: top edge to the inverter's gate line
+    rect metal1 103.77 61.025 110.23 61.255
+    cut via1 107.0 61.14 0.32 0.3
+    rect metal2 106.8 60.95 107.2 66.2
+
+    # Mip source and ring to vdd
+    rect metal1 102.82 59.0 103.72 59.6
+    cut via1 103.605 59.3 0.26 0.5
+    rect metal2 103.405 59.0 103.805 63.7
+
+    # Min source and ring to vss, on a riser of its own from the bottom rail
+    rect metal1 110.28 59.9 111.18 60.4
+    cut via1 111.065 60.15 0.26 0.5
+    rect metal2 110.9 59.85 113.0 60.45
+    rect metal2 112.0 0 113.0 60.45
+
+    # ports and named nets
+    tag en metal2 106.8 65.7 107.2 66.2 1
+    tag vdd metal2 0 63.7 2.0 66.2 2
+    tag vcas metal3 102.0 0 106.0 0.5 3
+    tag vss metal2 0 0 2.0 3.0 4
+    tag top metal2 99.6 38.0 100.8 39.0
+    tag enb metal2 106.195 57.0 106.595 58.0
+
+    select clear
+    gds write $outdir/cascode_divider.gds
+}
+
 drc off
-foreach cell {pa_stage adaptive_bias replica_mirror} {
+foreach cell {pa_stage adaptive_bias replica_mirror cascode_divider} {
     draw_$cell build/layout
 }
 quit -noprompt
