@@ -1026,8 +1026,8 @@ proc draw_cascode_divider {outdir} {
     set yrow 17.445
     place res_high_po_5p73 Rstring 0 0 w 5.73 l 23.6 nx 16 viagb 100 viagt 100
     centre $xrow $yrow
-    set bottom [list [expr {$yrow - 13.82}] [expr {$yrow - 11.775}]]
-    set top [list [expr {$yrow + 11.775}] [expr {$yrow + 13.82}]]
+    set heads [dict create bottom [list [expr {$yrow - 13.82}] [expr {$yrow - 11.775}]] \
+        top [list [expr {$yrow + 11.775}] [expr {$yrow + 13.82}]]]
 
     # Cb: three 30 x 30 units above the string, centred over it
     place cap_mim_m3_1 Cb 0 0 w 30 l 30 nx 3
@@ -1049,19 +1049,20 @@ proc draw_cascode_divider {outdir} {
     foreach {k end} {13 bottom 11 bottom 9 bottom 7 bottom 5 bottom 3 bottom
                      12 top 10 top 8 top 6 top 4 top 2 top 0 bottom 1 bottom} {
         set x [expr {$xrow - 49.42 + 6.21 * $k}]
-        rect metal1 $x [lindex [set $end] 0] [expr {$x + 11.9}] [lindex [set $end] 1]
+        lassign [dict get $heads $end] y1 y2
+        rect metal1 $x $y1 [expr {$x + 11.9}] $y2
     }
 
-    # ring to the vss rail along its bottom; vss heads (dummies, Rb, R13) onto the ring's met1
+    # ring and the vss heads (dummies, Rb, R13) down to the vss rail
     rect metal1 0.3 2.6 100.5 3.2
     rect via1 0.5 2.64 100.3 2.96
     foreach k {0 1 2 15} {
         set x [expr {$xrow - 49.42 + 6.21 * $k}]
-        rect metal1 $x 2.6 [expr {$x + 5.69}] [lindex $bottom 0]
+        rect metal1 $x 2.6 [expr {$x + 5.69}] [lindex [dict get $heads bottom] 0]
     }
     foreach k {0 15} {
         set x [expr {$xrow - 49.42 + 6.21 * $k}]
-        rect metal1 $x [lindex $top 1] [expr {$x + 5.69}] [expr {$yrow + 14.45}]
+        rect metal1 $x [lindex [dict get $heads top] 1] [expr {$x + 5.69}] [expr {$yrow + 14.45}]
     }
 
     # vcas: from the R5-R6 join on a 4 um met3 strap to the port column at the bottom right

@@ -248,3 +248,53 @@ more gain than the merged one:
 
 So the merged netlist errs low on gain, on the safe side of the gain rows. The difference has not
 been traced to a device.
+
+## cascode_divider
+
+The string runs along the bottom of the cell as one row of sixteen res_high_po units (W 5.73, L
+23.6) in one guard ring, all straight and in the same orientation. From the left the row holds a
+dummy, Rb, R13 down to R6, R5 down to R1, and a second dummy. Neighbouring units are joined on
+metal1 at alternate ends, so the chain zigzags from R1's top end (net top, the header's drain) to
+R13's bottom end, which sits on the vss rail with Rb's and both dummies' ends. vcas is the bottom
+join of R6 and R5. The ratio rests on the thirteen units being alike. A gradient along the row is
+not cancelled, since the upper leg's centroid sits 6.5 units right of the lower leg's. A gradient of
+0.1 % a unit (6.21 um) moves vcas by 0.25 %, about 5 mV at 3.3 V.
+
+Cb's three 30 x 30 units stand in a row right above the string, with Rb's top end under the first
+unit. The kit's KLayout deck refuses poly, li or metal1 under capm, so the capm starts 1 um above
+the ring's metal1. The top plates are joined by a metal4 bar under the MIM row, which runs right to
+the vcas column. The bottom plates are joined on metal3 across the 1.2 um gaps between units, at
+mid-height, and reach Rb through a metal3 tab that drops from the first unit onto a via stack on
+Rb's head. A first drawing joined the bottom plates with a metal3 bar under the metal4 bar, which
+put another 15 fF across Cb.
+
+The header and the en inverter sit in the column right of Cb. Mhd (ten fingers of W 10) has its
+drains on a metal2 strap that runs down the column's left edge to R1's top end, and its sources and
+ring go up the same edge to the vdd rail. The inverter is just under the top edge, where en enters
+on metal2 between Mip and Min, and enb drops onto Mhd's gate bar. Min's source and ring reach the
+vss rail through a metal2 riser of its own along the right edge. vcas leaves the R5 and R6 join on a
+4 um metal3 strap along the bottom of the string, which turns down to the port in a column right of
+the string. Cb's top-plate bar comes down that column on metal4.
+
+| port | layer | where it leaves | label rectangle, um |
+|---|---|---|---|
+| en | metal2 | top edge, above the inverter | 106.8, 65.7 to 107.2, 66.2 |
+| vdd | metal2 | rail along the top, 2.5 um, from the left edge to x = 106.3 | 0, 63.7 to 2.0, 66.2 |
+| vcas | metal3 | bottom edge near the right corner, 4 um wide | 102.0, 0 to 106.0, 0.5 |
+| vss | metal2 | rail along the bottom, 3 um, the whole width | 0, 0 to 2.0, 3.0 |
+
+The cell is 114 x 66.2 um. The vdd rail stops 0.5 um short of en so that en can leave through the
+top edge on metal2. `signoff run --only drc,lvs,pex` on a configuration that lists the leaf alone
+gives cascode_divider.area_um2 = 7546.8 and cascode_divider.wiring_fF = 439.3. Of that wiring,
+244 fF lies between vcas and the node between Rb and Cb. Almost all of it is Magic's plate-to-plate
+count inside the MIM, which overstates Cb by 4.5 % as in adaptive_bias. The rest is mostly the
+bottom plates to vss (51 fF), vdd to vss (31 fF) and vcas to vss (25 fF).
+
+The div_ripple deck at tt, with pa_stage's schematic as the load, gives nearly the same figures with
+the extracted divider in place of its schematic. The DC value of vcas is from an operating point
+added to a copy of the deck.
+
+| divider | vcas, DC | vcas ripple for 10 mV on vdd at 1 MHz | -3 dB corner of vcas/vdd |
+|---|---|---|---|
+| schematic | 2.0228 V | 5.515 mV | 2.03 MHz |
+| extracted | 2.0233 V | 5.497 mV | 2.00 MHz |
