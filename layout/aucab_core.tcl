@@ -1,4 +1,4 @@
-# Aucab drawn core: pa_stage, adaptive_bias and replica_mirror from the kit's device generators
+# Aucab drawn core: pa_stage, adaptive_bias, replica_mirror and trim_ladder from the kit's device generators
 
 # Coordinates are in um, rounded to the nanometre
 proc um {value} {
@@ -1016,8 +1016,238 @@ proc draw_replica_mirror {outdir} {
     gds write $outdir/replica_mirror.gds
 }
 
+proc draw_trim_ladder {outdir} {
+    load trim_ladder -silent
+    box values 0 0 0 0
+
+    # Resistor row: twenty W 0.69 L 84 units in one ring, from the left
+    #   dummy R0 R0 R1 R0 R0 R1 R2 Rk Rd R3 Rk R2 R1 R0 R0 R1 R0 R0 dummy
+    # Every leg has its centroid in the middle of the row, except Rd and R3 (a unit each),
+    # which take the two middle places, half a unit either side of it
+    set xr 44.625
+    set yr 1.5
+    place res_high_po_0p69 Rrow $xr $yr w 0.69 l 84 nx 20 viagb 100
+    for {set k 0} {$k < 20} {incr k} {
+        set unit($k) [expr {$xr + 0.91 + 1.17 * $k}]
+    }
+
+    # Mirror: W 1 L 4 fingers in two rows, every device but M0 split in halves and the lower
+    # row the upper one reversed, so the halves share the rows' middle. Each half has its own
+    # ring (thick-oxide rings abutted break the HVNTM spacing), the end dummies too
+    set yupper 110.2
+    set ylower 104.3
+    set upper {DU0 1 Mk_u 8 Md_u 4 M3_u 4 M2_u 2 M1_u 1 M0 1 DU1 1}
+    set lower {DL1 1 DM0 1 M1_l 1 M2_l 2 M3_l 4 Md_l 4 Mk_l 8 DL0 1}
+    foreach row [list $upper $lower] y [list $yupper $ylower] {
+        set x 0.6
+        foreach {name fingers} $row {
+            place nfet_g5v0d10v5 $name $x [expr {$y - 1.465}] w 1 l 4 nf $fingers viagb 100
+            set fingers_of($name) $fingers
+            set y_of($name) $y
+            set x [expr {$x + 6.63 + 4.29 * ($fingers - 1)}]
+        }
+    }
+
+    # Code switches over their legs' upper halves, Sen at the output corner
+    set yswitch 121.2
+    foreach {name x} {S3 72.0 S2 91.0 S1 96.0 S0 102.0} {
+        place nfet_g5v0d10v5 $name [expr {$x - 1.065}] [expr {$yswitch - 1.465}] w 1 l 0.5 viagb 100
+    }
+    place nfet_g5v0d10v5 Sen 106.935 3.035 w 4 l 0.5 viagb 100
+
+    # vss: rail along the bottom, the spine up the left end, ring lines under both mirror
+    # rows and the switches, and a second spine on the right for the switches' rings
+    rect metal2 4.0 0.0 109.5 2.2
+    rect metal1 4.0 0.5 4.6 [expr {$yupper - 1.35}]
+    rect via1 4.1 0.6 4.5 2.0
+    foreach y [list $yupper $ylower] {
+        rect metal1 0.6 [expr {$y - 1.58}] 113.4 [expr {$y - 1.35}]
+    }
+    rect metal1 70.9 [expr {$yswitch - 1.58}] 113.4 [expr {$yswitch - 1.35}]
+    rect metal1 112.9 [expr {$yupper - 1.58}] 113.4 [expr {$yswitch - 1.35}]
+
+    # dummies: every terminal onto the ring
+    foreach name {DU0 DU1 DL0 DL1 DM0} {
+        set x [middle $name]
+        set y $y_of($name)
+        rect metal1 [expr {$x - 2.26}] [expr {$y - 1.58}] [expr {$x + 2.26}] [expr {$y + 0.89}]
+    }
+
+    # resistor ring and the units' vss ends at the bottom onto the rail
+    rect metal1 [expr {$xr + 0.3}] 0.9 [expr {$xr + 23.75}] 1.615
+    rect via1 [expr {$xr + 0.4}] 1.0 [expr {$xr + 23.65}] 1.5
+    foreach k {0 8 9 10 11 19} {
+        rect metal1 [expr {$unit($k) - 0.2}] 1.5 [expr {$unit($k) + 0.2}] 2.4
+    }
+
+    # series links at the bottom: neighbours on met1, the others on met2
+    foreach {a b} {1 2 4 5 14 15 17 18} {
+        rect metal1 [expr {$unit($a) - 0.295}] 2.095 [expr {$unit($b) + 0.295}] 2.8
+    }
+    foreach {a b} {3 6 7 12 13 16} {
+        cut via1 $unit($a) 3.5 0.26 0.4
+        cut via1 $unit($b) 3.5 0.26 0.4
+        rect metal2 [expr {$unit($a) - 0.25}] 3.25 [expr {$unit($b) + 0.25}] 3.75
+    }
+
+    # Tracks over the row, on met2: the top links, vss, then a source track a leg. Each unit's
+    # top head rises on met1 to its track
+    set track(link24) 91.75
+    set track(link1517) 91.75
+    set track(link514) 92.75
+    set track(link613) 93.75
+    set track(vss) 94.75
+    foreach leg {d k 3 2 1 0} y {95.75 96.75 97.75 98.75 99.75 100.75} {
+        set track(source$leg) $y
+    }
+    set heads {
+        0 vss 1 source0 2 link24 3 source1 4 link24 5 link514 6 link613 7 source2 8 sourcek
+        9 sourced 10 source3 11 sourcek 12 vss 13 link613 14 link514 15 link1517 16 vss
+        17 link1517 18 vss 19 vss
+    }
+    foreach {k net} $heads {
+        set y $track($net)
+        rect metal1 [expr {$unit($k) - 0.2}] 89.5 [expr {$unit($k) + 0.2}] [expr {$y + 0.25}]
+        cut via1 $unit($k) $y 0.26 0.26
+        lappend span($net) $unit($k)
+    }
+    cut via1 4.3 $track(vss) 0.26 0.26
+    lappend span(vss) 4.3
+
+    # Mirror halves: via1 on every strip, sources down to a bar under the ring, drains up to
+    # one over it. One met3 riser a bar joins the leg's source track below the rows, or its
+    # drain track above them; a riser from the other row passes over the row between
+    foreach leg {d k 3 2 1 0} y {113.65 114.65 115.65 116.65 117.65 118.65} {
+        set track(drain$leg) $y
+    }
+    set halves {
+        Mk_u k 8 5  Md_u d 2 1  M3_u 3 0 1  M2_u 2 0 1  M1_u 1 0 1  M0 0 0 1
+        M1_l 1 0 1  M2_l 2 2 1  M3_l 3 4 1  Md_l d 2 1  Mk_l k 0 1
+    }
+    foreach {name leg source drain} $halves {
+        set fingers $fingers_of($name)
+        set y $y_of($name)
+        set centre [middle $name]
+        strips $centre $fingers 4.29 0 [expr {$y - 0.35}] [expr {$y + 0.35}]
+        strips $centre $fingers 4.29 1 [expr {$y - 0.35}] [expr {$y + 0.35}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set sx($i) [expr {$centre + ($i - $fingers / 2.0) * 4.29}]
+            if {$i % 2} {
+                rect metal2 [expr {$sx($i) - 0.2}] [expr {$y - 0.35}] [expr {$sx($i) + 0.2}] [expr {$y + 2.7}]
+            } else {
+                rect metal2 [expr {$sx($i) - 0.2}] [expr {$y - 2.7}] [expr {$sx($i) + 0.2}] [expr {$y + 0.35}]
+            }
+        }
+        set last [expr {$fingers - ($fingers % 2)}]
+        rect metal2 [expr {$sx(0) - 0.25}] [expr {$y - 2.7}] [expr {$sx($last) + 0.25}] [expr {$y - 2.2}]
+        set last [expr {$fingers - 1 + ($fingers % 2)}]
+        rect metal2 [expr {$sx(1) - 0.25}] [expr {$y + 2.2}] [expr {$sx($last) + 0.25}] [expr {$y + 2.7}]
+
+        set to $track(source$leg)
+        cut via2 $sx($source) [expr {$y - 2.45}]
+        cut via2 $sx($source) $to
+        rect metal3 [expr {$sx($source) - 0.25}] [expr {$to - 0.25}] [expr {$sx($source) + 0.25}] [expr {$y - 2.2}]
+        lappend span(source$leg) $sx($source)
+
+        set to $track(drain$leg)
+        cut via2 $sx($drain) [expr {$y + 2.45}]
+        cut via2 $sx($drain) $to
+        rect metal3 [expr {$sx($drain) - 0.25}] [expr {$y + 2.2}] [expr {$sx($drain) + 0.25}] [expr {$to + 0.25}]
+        lappend span(drain$leg) $sx($drain)
+    }
+
+    # iref: both rows' gate lines, each tied up to its Md half's drain bar
+    rect metal1 7.23 [expr {$yupper + 0.66}] 106.07 [expr {$yupper + 0.89}]
+    rect metal1 13.86 [expr {$ylower + 0.66}] 106.07 [expr {$ylower + 0.89}]
+    foreach name {Md_u Md_l} {
+        set x [middle $name]
+        set y $y_of($name)
+        rect metal1 [expr {$x - 0.2}] [expr {$y + 0.66}] [expr {$x + 0.2}] [expr {$y + 2.7}]
+        cut via1 $x [expr {$y + 2.45}] 0.26 0.26
+    }
+
+    # Switches: source to the leg's drain track, drain to ib, both dropping on met3
+    foreach {name leg x} {S3 3 72.0 S2 2 91.0 S1 1 96.0 S0 0 102.0} {
+        strips $x 1 0.79 0 [expr {$yswitch - 0.35}] [expr {$yswitch + 0.35}]
+        strips $x 1 0.79 1 [expr {$yswitch - 0.35}] [expr {$yswitch + 0.35}]
+        foreach side {-1 1} net [list drain$leg draink] {
+            set strip [expr {$x + 0.395 * $side}]
+            set drop [expr {$x + 1.2 * $side}]
+            set y $track($net)
+            rect metal2 [expr {min($strip, $drop) - 0.25}] [expr {$yswitch - 0.25}] \
+                [expr {max($strip, $drop) + 0.25}] [expr {$yswitch + 0.25}]
+            cut via2 $drop $yswitch
+            cut via2 $drop $y
+            rect metal3 [expr {$drop - 0.25}] [expr {$y - 0.25}] [expr {$drop + 0.25}] [expr {$yswitch + 0.25}]
+            lappend span($net) $drop
+        }
+
+        # gate up to its pin
+        rect metal1 [expr {$x - 0.2}] [expr {$yswitch + 0.66}] [expr {$x + 0.2}] 124.05
+        cut via1 $x 123.75 0.26 0.4
+        rect metal2 [expr {$x - 0.6}] 123.3 [expr {$x + 0.6}] 124.5
+    }
+
+    # ib down the right side to Sen's source
+    set y $track(draink)
+    cut via2 106.6 $y
+    rect metal3 106.35 6.75 106.85 [expr {$y + 0.25}]
+    lappend span(draink) 106.6
+    cut via2 106.6 7.0
+    rect metal2 106.35 6.75 107.84 7.25
+    strips 108.0 1 0.79 0 6.6 7.4
+
+    # ibias: Sen's drain out through the bottom edge at the right corner
+    strips 108.0 1 0.79 1 4.6 5.4
+    rect metal2 108.16 4.75 111.4 5.25
+    rect metal2 110.2 0.0 111.4 5.25
+
+    # en: from its pin down the right edge to Sen's gate
+    rect metal2 111.4 123.3 112.6 124.5
+    cut via2 112.0 123.9
+    rect metal3 111.75 9.35 112.25 124.15
+    cut via2 112.0 9.6
+    rect metal2 107.8 9.35 112.25 9.85
+    cut via1 108.0 9.6 0.26 0.26
+    rect metal1 107.8 8.16 108.2 9.85
+
+    # Sen's ring onto the rail
+    rect metal1 107.0 1.2 109.0 3.15
+    rect via1 107.1 1.3 108.9 2.0
+
+    # iref pin: the Md_u riser carries on to the top edge
+    rect metal3 48.6 [expr {$yupper + 2.2}] 49.1 124.15
+    cut via2 48.85 123.9
+    rect metal2 48.25 123.3 49.45 124.5
+
+    # every track from its first to its last connection
+    foreach net [array names span] {
+        set xs [lsort -real $span($net)]
+        set y $track($net)
+        rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
+    }
+
+    # vdd has no device here: a pin of its own at the bottom left
+    rect metal2 1.0 0.0 2.6 1.5
+
+    # ports in the subcircuit's order, then the inner nets
+    tag iref metal2 48.25 123.5 49.45 124.5 1
+    tag t0 metal2 101.4 123.5 102.6 124.5 2
+    tag t1 metal2 95.4 123.5 96.6 124.5 3
+    tag t2 metal2 90.4 123.5 91.6 124.5 4
+    tag t3 metal2 71.4 123.5 72.6 124.5 5
+    tag en metal2 111.4 123.5 112.6 124.5 6
+    tag ibias metal2 110.2 0.0 111.4 1.0 7
+    tag vdd metal2 1.0 0.0 2.6 1.0 8
+    tag vss metal2 50.0 0.0 70.0 2.2 9
+    tag ib metal2 80.0 [expr {$track(draink) - 0.25}] 81.0 [expr {$track(draink) + 0.25}]
+
+    select top cell
+    gds write $outdir/trim_ladder.gds
+}
+
 drc off
-foreach cell {pa_stage adaptive_bias replica_mirror} {
+foreach cell {pa_stage adaptive_bias replica_mirror trim_ladder} {
     draw_$cell build/layout
 }
 quit -noprompt
