@@ -248,3 +248,62 @@ more gain than the merged one:
 
 So the merged netlist errs low on gain, on the safe side of the gain rows. The difference has not
 been traced to a device.
+
+## trim_ladder
+
+The cell is 113 x 124.5 um. The eighteen resistor units stand in one row in the middle of the
+bottom half, in one guard ring with a dummy unit at each end, and their vss ends drop onto a 2.2 um
+met2 rail along the bottom edge. Above the row run the met2 tracks that chain the units and carry
+each leg's source up to the mirror, which fills two rows across the whole width. Over the mirror
+are the drain tracks, then the four code switches, then the pins. Sen stands alone at the bottom
+right corner beside the ibias pin, and ib reaches it on a met3 riser down the right side. The space
+left and right of the resistor row is empty.
+
+The mirror can't be one row, because its 39 fingers of L 4 at the generator's 4.29 um pitch would
+be 168 um long. Every device but M0 is therefore split into two halves of equal fingers, one in
+each row, and the lower row is the upper one reversed:
+
+| row | from the left (fingers) |
+|---|---|
+| upper | dummy, Mk (8), Md (4), M3 (4), M2 (2), M1 (1), M0 (1), dummy |
+| lower | dummy, dummy, M1 (1), M2 (2), M3 (4), Md (4), Mk (8), dummy |
+
+The halves of Mk, Md, M3, M2 and M1 share one centroid, the middle of the two rows, so a linear
+gradient in either direction drops out of their ratios. M0, the LSB, is a single finger. It stays
+in the upper row, 46.6 um right of that centroid and 3 um above it, and a dummy takes its place in
+the lower row. Each half has its own guard ring, 1 um from the next (entry 35 of
+doc/failures.md), and the single-finger dummies have every terminal on vss, so LVS drops them.
+Both rows' gate lines run on met1 just inside the rings and are tied to the drain bars of Md's
+halves. Sources leave each half downwards and drains upwards to met2 bars outside its ring, and
+one met3 riser from each bar reaches the leg's track, passing over the other row where it must.
+
+The resistor row reads, from the left:
+
+    dummy R0 R0 R1 R0 R0 R1 R2 Rk Rd R3 Rk R2 R1 R0 R0 R1 R0 R0 dummy
+
+The units of R0, R1, R2 and Rk pair up symmetrically about the middle of the row, so their
+centroids lie exactly there. Rd and R3 have one unit each and take the two middle places, which
+leaves Rd's centroid 0.585 um (half the 1.17 um pitch) left of the others and R3's as far right.
+A linear gradient g along the row thus leaves every leg's ratio to Rd off by g times 0.585 um,
+and R3's by g times 1.17 um. Each leg takes its source at the top head of its first unit, and its
+series units are joined at alternate ends: neighbours by met1 across the heads, the others by met2
+over the bottom heads or by the link tracks over the top ones. Rd, Rk and R3 end on the ring at the
+bottom, and R2, R1 and R0 on the vss track at the top, which joins the rail through a met1 spine
+at the left end.
+
+| port | layer | where it leaves | label (um, cell coordinates) |
+|---|---|---|---|
+| iref | met2 | top | 48.25, 123.5 to 49.45, 124.5 |
+| t3 | met2 | top, over S3 | 71.4, 123.5 to 72.6, 124.5 |
+| t2 | met2 | top, over S2 | 90.4, 123.5 to 91.6, 124.5 |
+| t1 | met2 | top, over S1 | 95.4, 123.5 to 96.6, 124.5 |
+| t0 | met2 | top, over S0 | 101.4, 123.5 to 102.6, 124.5 |
+| en | met2 | top, right corner | 111.4, 123.5 to 112.6, 124.5 |
+| ibias | met2 | bottom, right corner | 110.2, 0 to 111.4, 1.0 |
+| vdd | met2 | bottom, left corner (no device) | 1.0, 0 to 2.6, 1.0 |
+| vss | met2 | bottom, the rail from x 4.0 to 109.5 | 50.0, 0 to 70.0, 2.2 |
+
+The cell's bounding box is (0.27, 0) to (113.4, 124.5). The area is 14085 um2 and the extracted
+wiring 241.6 fF (`trim_ladder.area_um2` and `trim_ladder.wiring_fF` of `signoff run --only
+drc,lvs,pex` on a configuration that lists trim_ladder under the core's limits). Most of the
+wiring is on iref, 73 fF to vss from the gate lines over the rings, and on ib, 18 fF to vss.
