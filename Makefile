@@ -10,7 +10,7 @@ NETLISTS  := $(CELLS:%=build/cells/%.spice)
 # Every leaf as a real subcircuit, for the macro's netlist
 SUBCKTS   := $(CELLS:%=build/cells/subckt/%.spice)
 MACRO     := build/macro/aucab.spice
-DRAWN     := pa_stage adaptive_bias replica_mirror
+DRAWN     := $(CELLS)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS       := $(DRAWN:%=build/layout/%.gds)
 # What the sign-off configurations load: the leaves' netlists, the drawn leaves' layouts and

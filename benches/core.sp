@@ -1,7 +1,4 @@
-* Aucab core: |S21| at 2.45 GHz of the drawn core between match_in and match_out, code 1000, RF off
-* trim_ladder and cascode_divider are the macro's own, as real subcircuits (make netlists)
-.include ../build/cells/subckt/trim_ladder.spice
-.include ../build/cells/subckt/cascode_divider.spice
+* Aucab core: |S21| at 2.45 GHz of the drawn leaves between match_in and match_out, code 1000, RF off
 .include fixture.spice
 .param code=8
 Vdd vdd 0 {vdd}

@@ -1,8 +1,6 @@
 * Aucab drain: the admittance at the cascode drain at 2.45 GHz, code 1000, RF off, input through match_in
 * The drain is fed through an ideal 1 H choke and driven by 1 V AC through 1 F, in place of match_out,
 * so the current is the drain's own admittance; match_out's choke must resonate its susceptance.
-.include ../build/cells/subckt/trim_ladder.spice
-.include ../build/cells/subckt/cascode_divider.spice
 .include routed.spice
 .include match_in.spice
 .param code=8
