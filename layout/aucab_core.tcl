@@ -1032,73 +1032,108 @@ proc drop {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
+# met3 under a met4 lane, joined by via3
+proc riser {x1 y1 x2 y2} {
+    rect {metal3 metal4} $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
 proc draw_aucab {} {
     load aucab -silent
 
-    # The replica mirror, flipped so that its ports face the lanes, with its CS row
-    # in line with pa_stage's: both rows' centres at y 10.285
+    # Bottom row: the replica mirror, flipped so that its ports face the lanes, then pa_stage. The
+    # two CS rows are in line, both centred at y 10.285. The divider stands on the replica
     set rw 111.675
     put replica_mirror xrm 0 4.5 1
+    set dy 83.55
+    put cascode_divider xdiv 0 $dy
 
-    # lanes between the replica and pa_stage, on met4
+    # lanes on met4 between the left column and pa_stage, each tapped on met2
     set lanes {vdd 2.0 vss 3.0 en 1.0 ibias 1.0 vrep 1.0 vcas 3.0}
-    set x [expr {$rw + 2.0}]
+    set x 116.0
     foreach {net width} $lanes {
         set lane($net) [list $x [expr {$x + $width}]]
         set x [expr {$x + $width + 1.0}]
     }
     set px [expr {$x + 1.0}]
-    # pa_stage's own origin: its outline starts at x -32.4
     set ox [expr {$px + 32.4}]
     set oy 3.0
     put pa_stage xpa $px $oy
-
-    # adaptive_bias above pa_stage, its g over pa_stage's g riser
-    set ax [expr {$ox - 22.5}]
-    set ay [expr {$oy + 91.9}]
-    put adaptive_bias xab $ax $ay
-    rect metal4 [expr {$ox + 23.2}] [expr {$oy + 89.0}] [expr {$ox + 26.0}] [expr {$ay + 1.5}]
-
-    set top [expr {$ay + 60.0 + 4.0}]
     set right [expr {$ox + 200.8}]
 
-    # the lanes' extents
-    set span(vdd) [list 79.05 [expr {$ay + 60.0}]]
-    set span(vss) [list 3.0 [expr {$ay + 17.6}]]
-    set span(en) [list 55.35 [expr {$ay + 24.75}]]
-    set span(ibias) [list 9.0 80.0]
-    set span(vrep) [list 1.0 [expr {$ay + 41.7}]]
-    set span(vcas) [list 0.5 80.0]
-    foreach {net width} $lanes {
+    # Top row: adaptive_bias with its g over pa_stage's g riser, then trim_ladder, flipped so
+    # that ibias and en face the lanes. A channel under them carries vdd, vss and ibias
+    set ax [expr {$ox - 22.5}]
+    set ay [expr {$oy + 98.0}]
+    put adaptive_bias xab $ax $ay
+    rect metal4 [expr {$ox + 23.2}] [expr {$oy + 89.0}] [expr {$ox + 26.0}] [expr {$ay + 1.5}]
+    set tx [expr {$ax + 77.5}]
+    put trim_ladder xtrim $tx $ay 1
+    set top [expr {$ay + 124.5}]
+
+    foreach {net y1 y2} [list vdd 79.05 [expr {$ay + 60.0}] vss 3.0 [expr {$ay + 17.6}] \
+            en 55.35 $top ibias 9.0 [expr {$oy + 95.9}] vrep 1.0 [expr {$ay + 42.2}] vcas 0.5 83.7] {
         lassign $lane($net) x1 x2
-        lassign $span($net) y1 y2
         rect metal4 $x1 $y1 $x2 $y2
     }
 
-    # replica taps: its ports on met2 at its right edge
-    foreach {net y1 y2} {vss 5.8 8.0 ibias 9.0 10.4 vcas 28.6 29.4 en 55.35 56.05 vdd 79.05 80.55} {
+    # replica: ports on met2 at its right edge
+    foreach {net y1 y2} {vss 5.8 8.0 ibias 9.0 10.4 vcas 28.6 29.4 en 55.35 56.35 vdd 79.05 80.55} {
         lassign $lane($net) x1 x2
         rect metal2 [expr {$rw - 1.0}] $y1 $x1 $y2
         drop $x1 $y1 $x2 $y2
     }
-
-    # vrep leaves the replica's bottom on met3, runs on met2 to its lane
-    set xv [expr {$rw - 39.9 + 0.5 - 0.5}]
+    # its vrep leaves the bottom on met3
     rect metal3 [expr {$rw - 40.4}] 1.0 [expr {$rw - 39.2}] 5.0
     rect via2 [expr {$rw - 40.3}] 1.1 [expr {$rw - 39.3}] 2.4
     lassign $lane(vrep) x1 x2
     rect metal2 [expr {$rw - 40.4}] 1.0 $x1 2.5
     drop $x1 1.0 $x2 2.5
 
-    # adaptive_bias taps: its ports on met2 at its left edge
-    foreach {net y1 y2} {vss 16.0 17.6 en 24.25 24.75 vrep 41.2 41.7 vdd 58.0 60.0} {
+    # divider: vcas from its bottom on met3, vss on met2, vdd on met3 from its rail, en up and over
+    lassign $lane(vcas) x1 x2
+    rect metal3 102.0 81.2 $x2 [expr {$dy + 0.15}]
+    riser $x1 81.2 $x2 83.7
+    lassign $lane(vss) x1 x2
+    rect metal2 113.0 [expr {$dy + 0.95}] $x1 [expr {$dy + 2.95}]
+    drop $x1 [expr {$dy + 0.95}] $x2 [expr {$dy + 2.95}]
+    lassign $lane(vdd) x1 x2
+    rect {metal2 metal3} 100.0 [expr {$dy + 63.85}] 105.0 [expr {$dy + 66.05}]
+    rect via2 100.1 [expr {$dy + 63.95}] 104.9 [expr {$dy + 65.95}]
+    rect metal3 105.0 [expr {$dy + 63.85}] $x2 [expr {$dy + 66.05}]
+    riser $x1 [expr {$dy + 63.85}] $x2 [expr {$dy + 66.05}]
+    lassign $lane(en) x1 x2
+    rect metal2 106.8 [expr {$dy + 66.0}] 107.2 [expr {$dy + 68.25}]
+    rect metal2 106.8 [expr {$dy + 67.25}] $x1 [expr {$dy + 68.25}]
+    drop $x1 [expr {$dy + 67.25}] $x2 [expr {$dy + 68.25}]
+
+    # adaptive_bias: ports on met2 at its left edge
+    foreach {net y1 y2} {vss 16.0 17.6 en 24.25 25.25 vrep 41.2 42.2 vdd 58.0 60.0} {
         lassign $lane($net) x1 x2
-        set y1 [expr {$ay + $y1}]
-        set y2 [expr {$ay + $y2}]
-        if {$y2 - $y1 < 1.0} { set y2 [expr {$y1 + 1.0}] }
-        rect metal2 $x1 $y1 [expr {$ax + 1.0}] $y2
-        drop $x1 $y1 $x2 $y2
+        rect metal2 $x1 [expr {$ay + $y1}] [expr {$ax + 1.0}] [expr {$ay + $y2}]
+        drop $x1 [expr {$ay + $y1}] $x2 [expr {$ay + $y2}]
     }
+
+    # channel under the top row to trim_ladder: vdd and ibias on met2, vss on met3
+    set cy [expr {$oy + 89.9}]
+    lassign $lane(vdd) x1 x2
+    rect metal2 $x1 [expr {$cy + 1.1}] [expr {$tx + 112.4}] [expr {$cy + 2.1}]
+    drop $x1 [expr {$cy + 1.1}] $x2 [expr {$cy + 2.1}]
+    rect metal2 [expr {$tx + 110.8}] [expr {$cy + 1.1}] [expr {$tx + 112.4}] [expr {$ay + 1.0}]
+    lassign $lane(vss) x1 x2
+    rect metal3 $x1 [expr {$cy + 2.6}] [expr {$tx + 60.0}] [expr {$cy + 4.1}]
+    riser $x1 [expr {$cy + 2.6}] $x2 [expr {$cy + 4.1}]
+    rect metal2 [expr {$tx + 50.0}] [expr {$cy + 2.7}] [expr {$tx + 60.0}] [expr {$ay + 1.5}]
+    rect via2 [expr {$tx + 50.1}] [expr {$cy + 2.8}] [expr {$tx + 59.9}] [expr {$cy + 4.0}]
+    lassign $lane(ibias) x1 x2
+    rect metal2 $x1 [expr {$cy + 5.0}] [expr {$tx + 3.2}] [expr {$cy + 6.0}]
+    drop $x1 [expr {$cy + 5.0}] $x2 [expr {$cy + 6.0}]
+    rect metal2 [expr {$tx + 2.0}] [expr {$cy + 5.0}] [expr {$tx + 3.2}] [expr {$ay + 0.5}]
+
+    # en along the top edge from the ladder's en pin to its lane
+    lassign $lane(en) x1 x2
+    rect metal2 $x1 [expr {$top - 1.0}] [expr {$tx + 2.0}] $top
+    drop $x1 [expr {$top - 1.0}] $x2 $top
 
     # vcas: down its lane and along a met2 channel under pa_stage to its vcas pin
     lassign $lane(vcas) x1 x2
@@ -1109,7 +1144,7 @@ proc draw_aucab {} {
     # vss: the lane to pa_stage's RF ground strap on met3
     lassign $lane(vss) x1 x2
     rect metal3 $x1 $oy [expr {$ox - 20.0}] [expr {$oy + 3.0}]
-    rect via3 [expr {$x1 + 0.1}] [expr {$oy + 0.1}] [expr {$x2 - 0.1}] [expr {$oy + 2.9}]
+    riser $x1 $oy $x2 [expr {$oy + 3.0}]
 
     # rfin: up to met5 on pa_stage's in stub, and straight over the replica to the left edge
     rect {metal3 metal4 metal5} [expr {$ox - 32.4}] [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
@@ -1117,15 +1152,25 @@ proc draw_aucab {} {
     rect via4 [expr {$ox - 32.0}] [expr {$oy + 48.4}] [expr {$ox - 28.8}] [expr {$oy + 51.6}]
     rect metal5 0 [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
 
-    # pins
+    # pins: rfin and vdd on the left, rfout on the right, vss under the CS row and Rd and on the
+    # replica's rail, the static pins along the top
     tag rfin metal5 0 [expr {$oy + 48.0}] 1.0 [expr {$oy + 52.0}] 1
+    rect {metal3 metal4} [expr {$right - 1.0}] [expr {$oy + 72.5}] $right [expr {$oy + 78.0}]
     tag rfout metal3 [expr {$right - 0.5}] [expr {$oy + 72.5}] $right [expr {$oy + 78.0}] 2
-    set index 4
+    rect metal2 0 79.05 1.0 80.55
+    tag vdd metal2 0 79.05 0.5 80.55 3
     foreach {x1 x2} {55.0 70.0 75.0 90.0 130.0 145.0} {
         rect metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] [expr {$oy + 3.0}]
-        tag vss metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] 0.5 $index
+        tag vss metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] 0.5 4
     }
-
+    rect metal2 0 5.8 1.0 8.0
+    tag vss metal2 0 5.8 0.5 8.0 4
+    set index 5
+    foreach {net x1 x2} {iref 63.95 65.15 t0 10.8 12.0 t1 16.8 18.0 t2 21.8 23.0 t3 40.8 42.0 en 0.8 2.0} {
+        rect metal2 [expr {$tx + $x1}] [expr {$top - 1.0}] [expr {$tx + $x2}] $top
+        tag $net metal2 [expr {$tx + $x1}] [expr {$top - 0.5}] [expr {$tx + $x2}] $top $index
+        incr index
+    }
 }
 
 proc draw_cascode_divider {} {
