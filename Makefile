@@ -54,7 +54,7 @@ extracted: $(EXTRACTED)
 
 # The macro as one flat extraction, through its own configuration
 build/extracted/merged/aucab.spice: build/layout/aucab.gds $(MACRO) benches/merged.py
-	$(SIGNOFF) extract signoff/aucab_macro.toml aucab
+	$(SIGNOFF) extract benches/macro_extraction.toml aucab
 	$(PYTHON) benches/merged.py build/extracted/aucab.spice $@
 
 build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice benches/merged.py

@@ -6,6 +6,15 @@ from collections import OrderedDict
 from pathlib import Path
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# Magic writes a large perimeter with a suffix (ps=1.02022k)
+SUFFIX = {"": 1.0, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def value(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[kmunpf]?)", word.lower())
+    if not match:
+        raise SystemExit(f"merged.py: '{word}' is not a number")
+    return float(match[1]) * SUFFIX[match[2]]
 
 
 def device(line):
@@ -19,7 +28,7 @@ def device(line):
         raise SystemExit(f"merged.py: a device line it does not know: {line}")
     # drain and source are interchangeable; fingers of one width and length in parallel merge
     ends = tuple(sorted((drain, source)))
-    return (model, gate, body, ends, params["l"], float(params["w"]) / int(params.get("nf", 1))), params
+    return (model, gate, body, ends, params["l"], value(params["w"]) / int(params.get("nf", 1))), params
 
 
 def merge(text):
@@ -34,7 +43,7 @@ def merge(text):
             first = len(out)
         group = groups.setdefault(key, {name: 0.0 for name in SUMMED} | {"nf": 0})
         for name in SUMMED:
-            group[name] += float(params.get(name, 0))
+            group[name] += value(params.get(name, "0"))
         group["nf"] += int(params.get("nf", 1))
     lines = []
     for index, ((model, gate, body, (end_a, end_b), length, _), group) in enumerate(groups.items()):
