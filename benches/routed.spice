@@ -7,7 +7,9 @@ xcore rfin rfout vcas ibias en vdd vss aucab_core
 xtrim iref t0 t1 t2 t3 en ibias vdd vss trim_ladder
 xdiv en vdd vdiv vss cascode_divider
 
-* divider to pa_stage's vcas pin: not drawn yet, about 0.5 mm of line, and Magic extracts no inductance
-Lvcas vdiv vcas 0.5n
-Cw_vcas vdiv vss 50f
+* The divider's route to pa_stage's vcas pin as the macro draws it (doc/layout.md): about 250 um of met3,
+* met4 and met2, 0.25 nH of partial self-inductance by hand, and 48 fF in the macro's extraction
+* that the leaves' extractions lack. Magic extracts no inductance.
+Lvcas vdiv vcas 0.25n
+Cw_vcas vdiv vss 48f
 .ends aucab_routed

@@ -1042,10 +1042,11 @@ proc draw_aucab {} {
     load aucab -silent
 
     # Bottom row: the replica mirror, flipped so that its ports face the lanes, then pa_stage. The
-    # two CS rows are in line, both centred at y 10.285. The divider stands on the replica
+    # two CS rows are in line, both centred at y 10.285. The divider stands on the replica, with a
+    # gap between them for rfin
     set rw 111.675
     put replica_mirror xrm 0 4.5 1
-    set dy 83.55
+    set dy 87.55
     put cascode_divider xdiv 0 $dy
 
     # lanes on met4 between the left column and pa_stage, each tapped on met2
@@ -1072,7 +1073,7 @@ proc draw_aucab {} {
     set top [expr {$ay + 124.5}]
 
     foreach {net y1 y2} [list vdd 79.05 [expr {$ay + 60.0}] vss 3.0 [expr {$ay + 17.6}] \
-            en 55.35 $top ibias 9.0 [expr {$oy + 95.9}] vrep 1.0 [expr {$ay + 42.2}] vcas 0.5 83.7] {
+            en 55.35 $top ibias 9.0 [expr {$oy + 95.9}] vrep 1.0 [expr {$ay + 42.2}] vcas 0.5 $dy] {
         lassign $lane($net) x1 x2
         rect metal4 $x1 $y1 $x2 $y2
     }
@@ -1092,8 +1093,8 @@ proc draw_aucab {} {
 
     # divider: vcas from its bottom on met3, vss on met2, vdd on met3 from its rail, en up and over
     lassign $lane(vcas) x1 x2
-    rect metal3 102.0 81.2 $x2 [expr {$dy + 0.15}]
-    riser $x1 81.2 $x2 83.7
+    rect metal3 102.0 [expr {$dy - 2.5}] $x2 [expr {$dy + 0.15}]
+    riser $x1 [expr {$dy - 2.5}] $x2 $dy
     lassign $lane(vss) x1 x2
     rect metal2 113.0 [expr {$dy + 0.95}] $x1 [expr {$dy + 2.95}]
     drop $x1 [expr {$dy + 0.95}] $x2 [expr {$dy + 2.95}]
@@ -1146,15 +1147,19 @@ proc draw_aucab {} {
     rect metal3 $x1 $oy [expr {$ox - 20.0}] [expr {$oy + 3.0}]
     riser $x1 $oy $x2 [expr {$oy + 3.0}]
 
-    # rfin: up to met5 on pa_stage's in stub, and straight over the replica to the left edge
+    # rfin: up to met5 on pa_stage's in stub, then over the gap between the replica and the
+    # divider to the left edge. Over the replica it coupled 22 fF into the follower's gate fg
+    # and took the least K on the package at tt from 0.116 to 0.051
+    set yin [expr {$dy - 5.5}]
     rect {metal3 metal4 metal5} [expr {$ox - 32.4}] [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
     rect via3 [expr {$ox - 32.2}] [expr {$oy + 48.2}] [expr {$ox - 28.6}] [expr {$oy + 51.8}]
     rect via4 [expr {$ox - 32.0}] [expr {$oy + 48.4}] [expr {$ox - 28.8}] [expr {$oy + 51.6}]
-    rect metal5 0 [expr {$oy + 48.0}] [expr {$ox - 28.4}] [expr {$oy + 52.0}]
+    rect metal5 [expr {$ox - 32.4}] [expr {$oy + 48.0}] [expr {$ox - 30.4}] [expr {$yin + 2.0}]
+    rect metal5 0 $yin [expr {$ox - 30.4}] [expr {$yin + 2.0}]
 
-    # pins: rfin and vdd on the left, rfout on the right, vss under the CS row and Rd and on the
-    # replica's rail, the static pins along the top
-    tag rfin metal5 0 [expr {$oy + 48.0}] 1.0 [expr {$oy + 52.0}] 1
+    # pins: rfin between vdd and vss on the left, rfout on the right, vss under the CS row and Rd
+    # and on the replica's rail, the static pins along the top
+    tag rfin metal5 0 $yin 1.0 [expr {$yin + 2.0}] 1
     rect {metal3 metal4} [expr {$right - 1.0}] [expr {$oy + 72.5}] $right [expr {$oy + 78.0}]
     tag rfout metal3 [expr {$right - 0.5}] [expr {$oy + 72.5}] $right [expr {$oy + 78.0}] 2
     rect metal2 0 79.05 1.0 80.55
@@ -1163,8 +1168,10 @@ proc draw_aucab {} {
         rect metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] [expr {$oy + 3.0}]
         tag vss metal3 [expr {$ox + $x1}] 0 [expr {$ox + $x2}] 0.5 4
     }
-    rect metal2 0 5.8 1.0 8.0
-    tag vss metal2 0 5.8 0.5 8.0 4
+    foreach {y1 y2} [list 5.8 8.0 $dy [expr {$dy + 3.0}]] {
+        rect metal2 0 $y1 1.0 $y2
+        tag vss metal2 0 $y1 0.5 $y2 4
+    }
     set index 5
     foreach {net x1 x2} {iref 63.95 65.15 t0 10.8 12.0 t1 16.8 18.0 t2 21.8 23.0 t3 40.8 42.0 en 0.8 2.0} {
         rect metal2 [expr {$tx + $x1}] [expr {$top - 1.0}] [expr {$tx + $x2}] $top

@@ -45,4 +45,4 @@ def test_routed_level_is_the_macro_with_its_route():
         expected = [("vdiv" if (name, net) == ("xdiv", "vcas") else net) for net in nets]
         assert routed_instances[name] == expected, name
     others = {words[0]: words[1:] for words in routed if words[0][0].lower() != "x"}
-    assert others == {"Lvcas": ["vdiv", "vcas", "0.5n"], "Cw_vcas": ["vdiv", "vss", "50f"]}
+    assert others == {"Lvcas": ["vdiv", "vcas", "0.25n"], "Cw_vcas": ["vdiv", "vss", "48f"]}

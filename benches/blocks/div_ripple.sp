@@ -17,8 +17,8 @@ Vfeed feed 0 {vdd}
 Xdiv vdd vdd vdiv 0 cascode_divider
 
 * the route, as in routed.spice
-Lvcas vdiv vcas 0.5n
-Cw_vcas vdiv 0 50f
+Lvcas vdiv vcas 0.25n
+Cw_vcas vdiv 0 48f
 
 * the stage at idle, RF off: gate through the adaptive bias's 4 kohm from the idle voltage
 Vb vb 0 {vg}
