@@ -31,7 +31,11 @@ def corner_deck(corner):
     deck = out / "spec" / "macro" / corner / "run.sp"
     if done.returncode not in (0, 1) or not deck.is_file():
         sys.exit(f"macro_ground: the macro bench did not run at {corner}:\n{done.stdout}{done.stderr}")
-    return deck.read_text()
+    # the copies run in folders of their own, so the deck's relative include is made absolute
+    text, count = re.subn(r"(?m)^\.include cells\.spice$", f'.include "{deck.parent / "cells.spice"}"', deck.read_text())
+    if count != 1:
+        sys.exit("macro_ground: the deck does not include its cells as this sweep expects")
+    return text
 
 
 def k_at(corner, text, step_nh):
