@@ -17,7 +17,7 @@ GDS       := $(DRAWN:%=build/layout/%.gds)
 # extractions, and the compiled model (signoff/aucab.toml's [spice] osdi).
 SIGNOFF_NEEDS := netlists layout extracted model
 
-.PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup ground crossings plots model-sweeps merge-error clean
+.PHONY: all netlists layout extracted model setup sim test check plots-check loadline vcas powerup ground macro-ground crossings plots model-sweeps merge-error clean
 all: netlists layout extracted model
 
 netlists: $(NETLISTS) $(SUBCKTS) $(MACRO)
@@ -127,6 +127,10 @@ vcas:
 # about 15 minutes on 8 cores, not run by CI).
 ground: $(SIGNOFF_NEEDS)
 	$(PYTHON) benches/sweeps/ground.py
+
+# The same on the macro's own extraction, every corner (doc/layout.md; a few minutes, not run by CI).
+macro-ground: $(SIGNOFF_NEEDS)
+	$(PYTHON) benches/sweeps/macro_ground.py
 
 # Power-up and power-down stress at the five corners, from the last signoff run (doc/sweeps.md).
 powerup:

@@ -8,9 +8,12 @@ mode (R31 to R35), with the case that fails, how much it matters, the fix, and t
 part's function fails without the fix, *medium* a row's margin or a figure's honesty, *low* the
 project's own process.
 
-Unless a line says otherwise, "signoff run" is ``make check`` in ``.ci/run`` (both
-configurations, whole), and its figures are on the extracted layout of the three drawn leaves
-(pa_stage, adaptive_bias, replica_mirror) with trim_ladder and cascode_divider as schematics.
+Unless a line says otherwise, "signoff run" is ``make check`` in ``.ci/run`` (the three
+configurations, whole). Figures of R1 to R35 from runs up to the package-ground release are on the
+extracted layout of the three drawn leaves (pa_stage, adaptive_bias, replica_mirror) with
+trim_ladder and cascode_divider as schematics; the figures added with the macro's layout are on the
+extracted layouts of all five leaves, and the rows of signoff/aucab_macro.toml on the macro's own
+flat extraction.
 
 .. list-table::
    :header-rows: 1
@@ -184,10 +187,13 @@ configurations, whole), and its figures are on the extracted layout of the three
      - The replica's match to the gain device rests on a placement that no layout draws: the two
        arrays are in different leaves, at least 55 um apart.
      - medium
-     - Not fixed here. It belongs to the macro's top level (the Aucab architecture, section Build
-       order, step 6), which is not drawn yet: the replica's CS fingers go in line with the gain device's row
-       there, and the distance between the centroids goes into doc/layout.md.
-     - none yet; the macro layout's DRC, LVS and extraction when it is drawn. The idle rows model
+     - Fixed in part: the macro's top cell places the replica's CS row in line with the gain
+       device's (both at y 7.79 to 12.78 um), as close as the leaves allow: centroids 159.6 um
+       apart. By hand, 1.2 % of idle per mV of threshold offset, 0.19 % per mV/mm of gradient, and
+       about 0.7 % high just after +3 dBm from the gain device's heat, all under the trim's 4.2 %
+       step. The replica inside pa_stage's row (about 25 um) is not done.
+     - the macro's DRC, LVS and extraction (signoff/aucab_macro.toml); doc/layout.md, section The
+       replica and the gain device, from benches/blocks/cs_drift.sp (tt). The idle rows model
        Pelgrom mismatch only.
    * - R25
      - A bond inductance in the macro's vss makes the part unstable: with vss on 0.1 nH and
@@ -209,29 +215,33 @@ configurations, whole), and its figures are on the extracted layout of the three
      - medium
      - Fixed: netlists/ and the leaves hold only the kit's devices and the project's cells; the
        networks moved to benches/, and the benches' fixture instantiates the macro's three parts
-       itself (benches/routed.spice) with the route's 0.5 nH and its 50 fF between divider and core.
+       itself (benches/routed.spice) with the drawn route between divider and core: about 250 um,
+       0.25 nH by hand and 48 fF from the macro's extraction.
      - tests/test_netlists.py (no ideal element in netlists/ or in a leaf schematic; the routed
-       level is netlists/aucab.spice with only the route added); row stability_k_route still reads
-       the route from the fixture (sp bench). The macro's LVS comes with its layout.
+       level is netlists/aucab.spice with only the route added); row stability_k_route reads the
+       route from the fixture (sp bench); the macro's LVS against netlists/aucab.spice over the
+       leaves (signoff/aucab_macro.toml).
    * - R27
      - A separate CS ground cannot exist on one substrate: every guard ring taps it.
      - low
-     - One vss net on several pins, in the macro's layout (build order, step 6).
-     - Planned with the macro's layout (build order, step 6, the next step): the macro's LVS
-       and LEF.
+     - Fixed: one vss net, on three met3 pins on pa_stage's RF ground strap at the bottom edge and
+       two met2 pins on the replica's and the divider's rails at the left edge.
+     - the macro's LVS and LEF check (signoff/aucab_macro.toml); the LEF's vss pin has five shapes.
    * - R28
      - The top-level routes that carry the drain current would be extracted with no resistance.
      - medium
-     - Not fixed yet: size each at the kit's limits and add its resistance in the macro bench.
-     - Planned with the macro's layout (the next step): a table in doc/layout.md and the
-       macro bench.
+     - Fixed: the vss pins stand on pa_stage's strap and rfout is the end of its d bar, so the
+       drain current crosses 3 um of met3 at the top level: 3.1 mohm, 9 times under the limit.
+     - the current table in doc/layout.md; benches/macro_routed.spice puts the 3.1 mohm in series
+       in the macro bench (row macro_gain) and in macro_large (row macro_pae).
    * - R29
      - The RF pins' ESD is unstated, and a pad diode to vdd would clip rfout, which swings to about
        5.4 V at the 12 dBm point at 3.6 V.
      - medium
-     - Not fixed yet: each pin's requirement goes in the datasheet's integration note.
-     - Planned with the macro's layout (the next step): the datasheet's integration note, a row
-       per pin.
+     - Fixed in the datasheet: the integration note gives each pin's ESD requirement (rfout: no
+       diode to vdd, a path that stays off below about 7.5 V; rfin: the pad's primary clamp with
+       Cin in series).
+     - the datasheet's integration note, a row per pin; the swings from the large bench (R18 row).
    * - R30
      - The divider has no MIM bypass, while the specification's block list names one: supply
        ripple reaches vcas at 0.615 of its amplitude up to about 3.4 MHz.

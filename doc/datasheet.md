@@ -94,6 +94,31 @@ idle (quiescent power less the drain current, idle bench at tt), 0.18 mA of it i
 divider. At 12 dBm output both supplies
 give 17.3 mA at tt (large bench, extracted); the bench does not split that current between them.
 
+## Macro drawing
+
+![The macro aucab as drawn (layout/aucab_core.tcl)](layout.png)
+
+The macro is 367.2 x 225.5 um (82804 um2) with its origin at the lower left corner. It uses li1 to
+met4, and met5 for rfin alone. Its LEF (`make layout` writes build/layout/aucab.lef) has the pins
+below and an obstruction over the whole outline on every layer: nothing of the SoC may be routed
+over the macro, since the capacitors' met4 top plates and the drain bar (met3 and met4) would take
+the coupling straight into the cascode's gate or drain. Keep other RF and switching lines away
+from rfin's and rfout's edges.
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| rfin | met5, 2 um | left | y 82.05 to 84.05 |
+| rfout | met3, 5.5 um | right | y 75.5 to 81.0 |
+| vdd | met2, 1.5 um | left | y 79.05 to 80.55 |
+| vss | met3, 15 um each | bottom | x 221.4 to 236.4, 241.4 to 256.4 and 296.4 to 311.4 |
+| vss | met2 | left | y 5.8 to 8.0 and 87.55 to 90.55 |
+| en, t0, t1, t2, t3 | met2, 1.2 um | top | x 222.2, 232.2, 238.2, 243.2 and 262.2 (left edges) |
+| iref | met2, 1.2 um | top | x 285.35 |
+
+The three bottom vss pins stand on the gain stage's RF ground strap, and they are the ones that
+carry the drain current: join all three to the package ground (below). The left vss pins tie the
+bias blocks' rails, and every leaf's guard ring taps the same substrate, so vss is one net.
+
 ## Absolute maximum ratings
 
 | parameter | max | reason |
@@ -278,18 +303,20 @@ junction temperatures above 90 C.
 - **Drain feed.** The drain current reaches rfout only through match_out's choke, from a supply at
   vdd's voltage. Decouple it at the choke. The drain alone draws 28.6 mA at +10 dBm available at
   tt and 33.8 mA at ff_cold (large bench, extracted).
-- **vcas route.** The route from cascode_divider to pa_stage's vcas pin was simulated as 0.5 nH
-  with 50 fF (the benches' fixture; the macro's netlist has no ideal part). pa_stage carries the
-  cascode's RF ground itself (Cvb, 10.9 pF, behind Rv, 100 ohm), so the route does not set the
-  stability: K stayed 1.60 at ff_cold for routes of 0 to 2 nH (development runs before Rd,
-  doc/failures.md, entry 50; the release checks 0.5 nH, row stability_k_route). The divider's own bypass Cb sits behind Rb (1.41 kohm), so it filters supply ripple
-  and stays off RF. Keep the route free of other RF currents.
+- **vcas route.** The route from cascode_divider to pa_stage's vcas pin is drawn inside the macro:
+  about 250 um, 0.25 nH by hand and 48 fF in the macro's extraction, which the benches' fixture
+  carries (row stability_k_route). pa_stage carries the cascode's RF ground itself (Cvb, 10.9 pF,
+  behind Rv, 100 ohm), so the route does not set the stability: K stayed 1.60 at ff_cold for routes
+  of 0 to 2 nH (development runs before Rd, doc/failures.md, entry 50). The divider's own bypass Cb
+  sits behind Rb (1.41 kohm), so it filters supply ripple and stays off RF.
 - **Ground.** The macro's vss carries the stage's RF return to the board's ground, where the
   networks, the source and the load return. The inductance between the two must be at most
   0.075 nH (with 0.05 ohm in series, and vdd on up to 1 nH and 0.1 ohm with the board's
   decoupling beside the package). Up to 0.075 nH the least K from 0.5 to 20 GHz stays above 1 at
   every corner; at 0.1 nH it is 0.52 at ff_cold, and at 0.2 nH, a few wire bonds, -0.10 at 5.8 GHz
-  (`make ground`, extracted; doc/failures.md, entry 66). That asks for flip-chip bumps or an exposed
+  (`make ground`, the leaves extracted; doc/failures.md, entry 66). The macro's own extraction
+  gives the same limit: K 1.084 at ff_cold on 0.075 nH, 0.481 on 0.1 nH and -0.141 on 0.2 nH
+  (`make macro-ground`, benches/sweeps/macro_ground.py; doc/layout.md). That asks for flip-chip bumps or an exposed
   pad with many down-bonds. The gain barely shows it (0.8 dB lower at ff_cold on 0.2 nH), so a
   gain test of an assembled part does not prove it stable. With 50 ohm at both networks the part
   on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (large bench on the package,
@@ -307,8 +334,23 @@ junction temperatures above 90 C.
   drain in the review's runs (R31), and en held between the rails or ramped over 10 us or more
   took its drain past 1.8 V with no drive at all (R32). With en settled low the input may carry
   up to +3 dBm. en must not float, since nothing inside pulls it to either rail.
-- **Placement.** replica_mirror sits beside pa_stage's CS row with its CS fingers parallel to it,
-  which the trimmed idle's mismatch figures assume (doc/layout.md).
+- **Static pins.** t0 to t3 and en drive thick-oxide gates only and draw no DC current. Drive
+  them to 0 or to the macro's own vdd, so from 1.8 V logic through a level shifter on vdd. The
+  code is static: change it only with the RF drive off, as for en.
+- **iref.** Source 10 uA into iref from the SoC's bias block, referred to vdd. The pin sits at
+  1.57 to 1.79 V over the corners (ff_hot to ss_cold; benches/blocks/iref_pin.sp, extracted
+  trim_ladder), so the source needs about 2 V of compliance above vss with vdd at 3.0 V. The
+  benches drive it from an ideal source.
+- **ESD.** The macro holds no ESD protection. Each pin's pad needs the following (review R29):
+
+  | pin | swing in use | requirement at the pad |
+  |---|---|---|
+  | rfout | 0 to about 4.8 V at the 12 dBm point at 3.0 V, 5.4 V at 3.6 V, 7.3 V at +10 dBm available | no diode to vdd, which would conduct at vdd + 0.6 V and clip the output; a discharge path that stays off below about 7.5 V and holds the pin under the cascode's 10.5 V drain rating, such as the off-chip choke to a clamped feed with a stacked clamp to vss |
+  | rfin | the drive, at 0 V DC through match_in's shunt inductor | the pad's primary clamp to the pad ring, with Cin (in pa_stage) as the series element to the thin-oxide CS gate, whose own clamp is AC-coupled |
+  | vdd, vss | supply and ground | the pad ring's supply clamp between vdd and vss; vss pins to the package ground as above |
+  | iref, t0 to t3, en | static, 0 to vdd | normally on-chip nets from the SoC; if padded, a standard input clamp to vdd and vss |
+- **Placement.** The replica's CS row is in line with the gain device's inside the macro (centroids
+  159.6 um apart, doc/layout.md), so nothing about the placement is left to the integrator.
 
 ## Logic
 

@@ -508,3 +508,29 @@ not above it (row stress_safe).
     was found by applying every patch to a copy of the tree. Fix: Cb was drawn on the same vcas
     wire, which gives the patch its context again; every patch was applied to a copy of the final
     tree before the release run.
+71. **Magic drops a resistor's implant when it writes a cell twice.** The first macro's LVS read
+    every res_high_po as res_generic_po: the script wrote each leaf's GDS and then the macro's in
+    one Magic session, and the second write of a resistor cell carried no RPM layer (86/20). A
+    throwaway cell with one res_high_po_5p73, written twice, showed the same. Fix: `make layout`
+    runs the script once per part (AUCAB_PART), and each run writes one GDS. The leaves' GDS came
+    out byte for byte as before.
+72. **Device names clashed once the leaves shared a Magic session.** trim_ladder's first drawing
+    named its split mirror halves M2_0, M2_1 and so on, which pa_stage and adaptive_bias already
+    use, and the macro's run stopped with "Cell M2_0 ... isn't a child of the edit cell". Fix:
+    the halves are named after their device (Mk_u, Mk_l and so on).
+73. **rfin over the replica coupled into its follower.** The first top cell ran rfin on 4 um of
+    met5 straight over replica_mirror, across Cc's top plate: 21.7 fF from rfin to fg, and the
+    macro bench's least K on the package fell to 0.051 at tt. Fix: rfin runs over the gap between
+    the replica and the divider, 2 um wide. K at tt 0.093 (macro bench, extracted).
+74. **The first top cell's own slips.** The g jumper missed adaptive_bias's 0.6 um g riser (the
+    pin's polygon had been read as the plate above it), one vss pin reached Cvb's bottom plate vb
+    and shorted Rd, and the channel's vss met3 passed 1.2 um from Cf's capm (capm.2b_a, capm.11).
+    Fix: ports read as drawn shapes from the leaves' GDS, the vss pins end on the strap's 3 um, and
+    the channel moved up. Run: `signoff run signoff/aucab_macro.toml --only drc,lvs`, then clean.
+75. **merged.py stopped on the flat macro.** Magic writes a large perimeter with a suffix
+    (ps=1.02022k, a tied-off dummy in adaptive_bias), which the finger merge could not read. Fix:
+    merged.py reads SPICE suffixes; the leaves' merged netlists came out unchanged.
+76. **Four planted circuit faults no longer reached the simulation.** They patched only
+    cells/trim_ladder.sch or cells/cascode_divider.sch, and those leaves are now simulated as their
+    extracted layouts. Fix: each patch plants the same error in the layout script too (LVS still
+    matches the patched schematic), and the faults build with `make netlists layout extracted`.

@@ -1,23 +1,29 @@
-# Aucab drawn core: layout
+# Aucab: layout
 
-The core's three leaves (pa_stage, adaptive_bias and replica_mirror) are drawn by one Magic script,
+The five leaves and the macro's top cell `aucab` are drawn by one Magic script,
 `layout/aucab_core.tcl`, which places the kit's own device generators, wires them with straight
-metal and labels the ports and the nets that the benches probe. `make layout` runs it and writes
-one GDS per leaf into `build/layout/` (never committed). trim_ladder, cascode_divider and the two
-networks are not drawn.
+metal and labels the ports and the nets that the benches probe. `make layout` runs it once for each
+part (AUCAB_PART names the leaf, or aucab for the macro, which draws the five leaves in the same
+run) and writes one GDS a part into `build/layout/`, with the macro's LEF beside it (never
+committed). Each run writes exactly one GDS: Magic drops the res_high_po implant (RPM, 86/20) from
+every resistor cell that it writes a second time in one session (doc/failures.md, entry 71).
 
-![The three drawn leaves: pa_stage, adaptive_bias, replica_mirror](layout.png)
+![The macro aucab: replica_mirror and cascode_divider on the left, pa_stage at the bottom right, adaptive_bias and trim_ladder above it](layout.png)
 
 The picture is drawn by `doc/layout_plot.py` (`make plots`) from the GDS of the last `make layout`.
 
-| leaf | size | area | extracted wiring | ports, where they leave |
+| part | size | area | extracted wiring | ports, where they leave |
 |---|---|---|---|---|
 | pa_stage | 233 x 90 um | 20965 um2 | 1770 fF | in left (met3), g top (met4), d right at the top corner (met3), vcas bottom under the cg bus (met2), vss bottom under the CS row (met2) |
 | adaptive_bias | 74.5 x 60 um | 4470 um2 | 284 fF | g bottom (met4), vrep and en left (met2), vdd and vss rails across the top and bottom |
-| replica_mirror | | 8493 um2 | 818 fF | ibias, vcas and en left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
+| replica_mirror | 111.7 x 76 um | 8493 um2 | 818 fF | ibias, vcas and en left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
+| trim_ladder | 113.1 x 124.5 um | 14085 um2 | 242 fF | iref, t3 to t0 and en top (met2), ibias bottom right (met2), vss rail bottom (met2), vdd a stub at the bottom left |
+| cascode_divider | 114 x 66.2 um | 7547 um2 | 439 fF | en top right (met2), vdd rail top and vss rail bottom (met2), vcas bottom right (met3, 4 um) |
+| aucab (the macro) | 367.2 x 225.5 um | 82804 um2 | MACRO_WIRING fF | the pins below |
 
 Areas and wiring capacitance are the figures `CELL.area_um2` and `CELL.wiring_fF` of
-`signoff run signoff/aucab_core.toml`.
+`signoff run signoff/aucab_core.toml` (the leaves) and `signoff run signoff/aucab_macro.toml` (the
+macro, every leaf and the top level in one flat extraction).
 
 ## pa_stage
 
@@ -212,17 +218,6 @@ shared metal1 gate line, fed by en on metal2 from the left edge, with Mpu's drai
 Mfo sits beside fg's metal3 riser, and enb reaches it on metal3. No device moved, and the Mcs row
 with its dummies is as before. They added 20 fF of wiring, 1.1 fF of it on fg and 1.3 fF on pg.
 
-## The replica and the gain device in the macro
-
-The replica's CS fingers are the gain device's unit finger in the same orientation, both arrays
-with end dummies, so their systematic offsets (lithography, stress from the array's edge) are
-alike. The two arrays are in different leaves, so in the macro replica_mirror must be placed
-beside pa_stage's CS row, with its Mcs row parallel to that row and at the same height, and the
-adaptive bias between them and the gain stage's gate. The level above the leaves is SPICE
-(`netlists/aucab_core.spice`) and is not drawn, so this placement is a rule for the macro's
-integrator, and the mismatch rows (idle_mismatch, idle_mismatch_corners) are what the design is
-held to.
-
 ## Extraction
 
 Each leaf is extracted by Magic through signoff's match (capacitance only; no wire resistance and
@@ -357,3 +352,105 @@ The cell's bounding box is (0.27, 0) to (113.4, 124.5). The area is 14085 um2 an
 wiring 241.6 fF (`trim_ladder.area_um2` and `trim_ladder.wiring_fF` of `signoff run --only
 drc,lvs,pex` on a configuration that lists trim_ladder under the core's limits). Most of the
 wiring is on iref, 73 fF to vss from the gate lines over the rings, and on ib, 18 fF to vss.
+
+## The macro
+
+### Floor plan
+
+The bottom row holds replica_mirror, flipped left to right so that its ports face right, then six
+vertical met4 lanes (vdd, vss, en, ibias, vrep and vcas, 22.3 um in all), then pa_stage, whose
+bottom edge stands 3 um above the macro's. cascode_divider stands on the replica, 7 um above it, so
+that rfin can pass between the two. adaptive_bias sits above pa_stage with its g pin on pa_stage's
+g riser (a 2.8 um met4 jumper), and trim_ladder, also flipped, beside it, so that its ibias and en
+face the lanes. A channel 8.1 um high between pa_stage and the top row carries vdd and ibias on met2
+and vss on met3 to the ladder. Every tap leaves a leaf's port on met2 (met3 for vrep and vcas) and
+drops onto its lane through via2 and via3, so that a tap crosses the other lanes without touching
+them. The divider's vcas runs down its lane and along a met2 channel under pa_stage's bottom edge to
+pa_stage's vcas pin.
+
+### The replica and the gain device
+
+Both CS rows are the same unit finger (W 3 L 0.15, gates vertical) with a two-finger dummy at each
+end, and both lie at y 7.79 to 12.78 um, in line, as the extracted macro's device outlines show. The
+replica's row is a mirror image of its leaf, which changes nothing in a row that begins and ends
+on a source. The centroids are 159.6 um apart, and the nearest active fingers 136.9 um. Between
+them lie the replica's right-hand 28 um, the lanes, and pa_stage's clamp, Rgs and Cin. The cells
+allow no less: pa_stage's CS row starts 82.6 um inside its outline.
+
+What that distance costs was estimated by hand from `benches/blocks/cs_drift.sp` (the gain CS row
+alone at tt, 1 V on its drain). At 4 mA its gate sits at 0.794 V and gm/Id is 11.8 /V, so each mV
+of threshold difference between the two rows moves the trimmed idle by 1.2 %. A linear threshold
+gradient of G mV/mm gives 0.16 G mV over the centroid distance, or 0.19 % of idle for every mV/mm.
+At a held gate voltage the current rises 0.44 % per kelvin. At +3 dBm the gain device dissipates
+about 50 mW. On a thick silicon die (148 W/m K), hemispherical spreading from the arrays (equivalent
+radius 27 um) gives them a rise of about 2.0 K and the replica, 162 um from their centre, about
+0.33 K. Just after the drive stops the gain device therefore idles about 0.7 % (30 uA) high, until
+the die settles. Both offsets are below the trim's step at code 1000 (4.2 % of ibias). The idle
+rows model Pelgrom mismatch only and hold neither. Placing the replica's CS fingers inside
+pa_stage's row as a dummy-flanked segment would bring the centroids to about 25 um, but it moves
+Mcs into pa_stage's netlist and changes both leaves' ports. It was not done here.
+
+### The vcas route
+
+The divider's vcas leaves its bottom right corner on 26.5 um of met3, runs down its lane for 81 um
+(met4, 3 um), along 141 um of met2 (1.5 um) under pa_stage and 2.5 um up into pa_stage's vcas pin,
+about 250 um in all. Its partial self-inductance, summed over the three straight pieces by the
+usual thin-strip formula, is 0.25 nH. The macro's extraction has 48 fF more on vcas than the three
+leaves' own extractions, almost all of it this route. `benches/routed.spice` carries both (0.25 nH
+and 48 fF), so every bench of `signoff/aucab.toml` sees the drawn route (review R26). The route's
+resistance, about 14 ohm mostly in the met2 channel, is left out. It carries no DC, and leaving it
+out errs toward less damping.
+
+### Pins and ground
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| rfin | met5, 2 um | left | y 82.05 to 84.05 |
+| rfout | met3 (met4 beside it) | right | y 75.5 to 81.0, the end of pa_stage's d bar |
+| vdd | met2 | left | y 79.05 to 80.55, the replica's rail |
+| vss | met3, 15 um each | bottom | x 221.4, 241.4 and 296.4 on pa_stage's RF ground strap |
+| vss | met2 | left | y 5.8 to 8.0 (the replica's rail) and 87.55 to 90.55 (the divider's) |
+| en, t0, t1, t2, t3, iref | met2, 1.2 um | top | x 222.2, 232.2, 238.2, 243.2, 262.2 and 285.35 |
+
+vss is one net (review R27). Every leaf's guard ring taps the same substrate, so a separate CS
+ground could not exist. The three bottom pins stand on pa_stage's RF ground strap, so the drain
+current leaves the macro through 3 um of met3 and the package's ground inductance starts at the
+pins. The left pins tie the replica's and the divider's rails, which also reach pa_stage's strap
+through the vss lane. rfin leaves between vdd below it and vss above it.
+
+`make layout` writes the LEF (Magic's `lef write -hide`): the pins, and every other shape as an
+obstruction on its layer over the whole outline. The macro uses li1 to met4, and met5 for rfin
+alone. Nothing of the SoC may be routed over the macro on any layer. The capacitors' top plates are
+met4 and the gain stage's drain bar is met3 and met4, so a line over them couples straight into the
+cascode's gate or drain.
+
+### Routes that carry the drain current
+
+The drain current at +10 dBm, 34.0 mA mean and 49.3 mA rms at ff_cold (large bench, first release),
+flows through pa_stage's own straps (above) and then through the top level only in the pins. The
+limits are the kit's own, as for the straps. Resistance is counted from squares at the kit's sheet
+resistance (met3 0.047 ohm a square) and put in series in the macro bench
+(`benches/macro_routed.spice`), since the extraction carries capacitance only (review R28).
+
+| route | layer, width | current | limit | ratio | resistance |
+|---|---|---|---|---|---|
+| vss pins, three in parallel, 3 um from the edge to the strap | met3, 3 x 15 um | 34.0 mA | 306 mA | 9.0 | 3.1 mohm |
+| one vss pin alone, if the package joins only one | met3, 15 um | 34.0 mA | 102 mA | 3.0 | 9.4 mohm |
+| rfout | the d bar's end, met3 and met4, 5.5 um | 34.0 mA | 74.8 mA | 2.2 | under 5 mohm, not added |
+| vdd lane and the channel to the ladder | met4 2 um, met2 1 um | the bias blocks, under 1 mA at idle | 2.8 mA (met2) | over 2.8 | not added |
+
+The vdd pin takes 0.71 mA at idle (idle bench, tt); the adaptive bias raises it under drive. The
+lanes are not in the drain current's path.
+
+### rfin's route
+
+rfin first ran on 4 um of met5 at y 53 straight over the replica. The extraction then had 21.7 fF
+from rfin to the replica's follower gate fg, under its Cc plate, and the macro bench's least K on
+the package at tt fell to 0.051. Removing that capacitance from a copy of the extracted netlist
+gave 0.091, and setting rfin's capacitance to vss back to the leaves' own gave 0.116 (macro bench,
+tt, extracted). rfin now rises on met5 beside pa_stage's in stub, and runs over the 7 um gap
+between the replica and the divider, 2 um wide. That gave 0.093 at tt, with 14.4 fF more from rfin
+to vss than the leaves' own (doc/failures.md, entry 73). The leaves' own extractions under the
+SPICE level gave 0.145 at tt with the route's earlier estimate of 0.5 nH, and 0.148 with the route
+shorted (sp bench, `signoff sim`, development runs), so the top level's wiring still costs about
+0.05 of K on the package.
