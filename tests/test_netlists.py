@@ -46,3 +46,19 @@ def test_routed_level_is_the_macro_with_its_route():
         assert routed_instances[name] == expected, name
     others = {words[0]: words[1:] for words in routed if words[0][0].lower() != "x"}
     assert others == {"Lvcas": ["vdiv", "vcas", "0.25n"], "Cw_vcas": ["vdiv", "vss", "48f"]}
+
+
+def test_macro_level_is_the_extraction_with_its_ground_route():
+    ports, _ = subckt((ROOT / "netlists" / "aucab.spice").read_text(), "aucab")
+    routed_ports, routed = subckt((ROOT / "benches" / "macro_routed.spice").read_text(), "aucab_routed")
+    assert routed_ports == ports
+    instances = [words for words in routed if words[0][0].lower() == "x"]
+    assert instances == [["xmacro", *[("vss_pins" if net == "vss" else net) for net in ports], "aucab"]]
+    others = {words[0]: words[1:] for words in routed if words[0][0].lower() != "x"}
+    assert others == {"Rvss_route": ["vss_pins", "vss", "3.1m"]}
+
+
+def test_both_fixtures_share_the_board():
+    for name, level in (("fixture.spice", "routed.spice"), ("macro_fixture.spice", "macro_routed.spice")):
+        includes = [words[1] for words in cards((ROOT / "benches" / name).read_text()) if words[0] == ".include"]
+        assert includes == [level, "board.spice"], name
