@@ -10,22 +10,16 @@ tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at e
 static enable pin, en, turns the macro off to a few nanoamperes between bursts and back on within
 half a microsecond.
 
-**Status: built to the specification, with a shutdown mode, checked on a package ground; third
-release cut.** pa_stage, adaptive_bias and replica_mirror are laid out by one Magic script, clean in
-DRC and LVS, and every bench simulates their extraction; trim_ladder and cascode_divider stay
-schematics, and the networks are modelled. The cascode has its own RF ground inside pa_stage, damped
-by Rd so that a bond inductance in the macro's vss does not make the part oscillate: K holds to
-20 GHz at every corner with up to 0.075 nH from vss to the board's ground, a condition of use. The
-benches' fixture carries the package (vss and vdd bonds) and the route to the divider, so the
-product netlists hold no ideal part. A static enable pin, en, stops every bias path. A Verilog-A
-model (OpenVAF), fitted at every corner on the extracted core, carries the power sweeps.
-`signoff run --release` was run on both configurations: `aucab_core` ends in SIGNOFF PASS, and
-`aucab` in SIGNOFF OPEN, with nothing open but three project rows that three recorded attempts each
-show out of reach (`signoff/pending`): the CS device's gate stress at +10 dBm (doc/r3_attempts) and
-K on a 0.2 nH ground bond (doc/r25_attempts). signoff lets such rows stand at a release but does
-not call that run signed off. For them the absolute-maximum input is +3 dBm and the ground bond
-must stay under 0.075 nH. The datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+**Status: built to the specification, with a shutdown mode, on a package ground, and drawn whole;
+fourth release cut.** The five leaves and the macro's top cell `aucab` are laid out by one Magic
+script, clean in DRC and LVS as leaves and as one macro, with its pins on metal at the edges and
+its LEF; every bench of the whole amplifier simulates the five leaves' extractions, and the macro's
+own rows run on its flat extraction. The networks are modelled. The cascode has its own RF ground
+inside pa_stage, damped by Rd so that a bond inductance in the macro's vss does not make the part
+oscillate: K holds to 20 GHz at every corner with up to 0.075 nH from vss to the board's ground, a
+condition of use. A static enable pin, en, stops every bias path. A Verilog-A model (OpenVAF),
+fitted at every corner on the extracted core, carries the power sweeps. RELEASE_SENTENCE The
+datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -203,14 +197,16 @@ doc/r3_attempts, doc/failures.md entries 21 to 23).
 
 ## Layout
 
-![The drawn core: pa_stage, adaptive_bias, replica_mirror](doc/layout.png)
+![The macro aucab](doc/layout.png)
 
-One Magic script (`layout/aucab_core.tcl`, `make layout`) draws the three leaves from the kit's
-device generators (doc/layout.md). pa_stage is 20965 um2 (233 x 90 um, with the cascode's own
-10.9 pF bypass), adaptive_bias 4470 um2 and replica_mirror 8493 um2, with 1770, 284 and 818 fF of
-extracted wiring capacitance (`signoff run signoff/aucab_core.toml`). The straps on the stage's
-drain and source path are sized for the drain current at +10 dBm, each at least 1.5 times under
-the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn from the built GDS by
+One Magic script (`layout/aucab_core.tcl`, `make layout`) draws the five leaves from the kit's
+device generators and places and wires them in the top cell `aucab`, 367.2 x 225.5 um (82804 um2),
+with its LEF (doc/layout.md). The replica's CS row is in line with the gain device's, 159.6 um
+between centroids. The three vss pins that carry the drain current stand on pa_stage's RF ground
+strap at the bottom edge, rfin and vdd leave on the left, rfout on the right, and the static pins
+along the top. The straps on the stage's drain and source path are sized for the drain current at
++10 dBm, each at least 1.5 times under the kit's current-density limit at 90 C, and the top level
+adds only 3 um of met3 to that path (doc/layout.md). The picture is drawn from the built GDS by
 `doc/layout_plot.py`.
 
 ### Integration
@@ -226,13 +222,17 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
   with Q = 15; both networks were tuned to the extracted core.
 - The extraction carries capacitance only: the resistance of the CS and CG gate and drain straps is
   not in it, so those straps are wide and short.
-- The route from cascode_divider to pa_stage's vcas pin is not drawn; the benches' fixture carries it
-  as an estimated 0.5 nH. pa_stage holds the cascode's RF ground itself (Cvb behind Rv, returned
+- The route from cascode_divider to pa_stage's vcas pin is drawn, about 250 um; the benches' fixture
+  carries its 0.25 nH (by hand) and 48 fF (extracted), which Magic's extraction of the leaves lacks
+  (row stability_k_route). pa_stage holds the cascode's RF ground itself (Cvb behind Rv, returned
   through Rd), so K stayed above 1 to 20 GHz for routes of 0 to 2 nH in development runs before Rd
-  (doc/failures.md, entry 50); the release checks 0.5 nH (row stability_k_route).
+  (doc/failures.md, entry 50).
   The divider's own bypass Cb (5.4 pF) sits behind Rb (1.41 kohm), which keeps it off RF: 10 mV of
   supply ripple at 1 MHz leaves 5.5 mV on vcas (div_ripple deck, tt, schematic).
-- replica_mirror must sit beside pa_stage's CS row, its Mcs row parallel to it (doc/layout.md).
+- Nothing may be routed over the macro (its LEF obstructs every layer). The macro holds no ESD
+  protection: the datasheet's integration note gives each pin's requirement (rfout must not have a
+  diode to vdd at its pad, since it swings to 7.3 V at +10 dBm), and how the static pins and iref
+  are driven.
 
 ## Signals
 
@@ -251,14 +251,14 @@ the kit's current-density limit at 90 C (doc/layout.md). The picture is drawn fr
 | view | where |
 |---|---|
 | leaf schematics (xschem, drawn by hand) and symbols | `cells/*.sch`, `cells/*.sym` |
-| layout of the drawn core | `layout/aucab_core.tcl` (one Magic script) |
+| layout of the five leaves and the macro | `layout/aucab_core.tcl` (one Magic script; `make layout` writes build/layout/, the macro's LEF too) |
 | SPICE levels | `netlists/aucab_core.spice` (drawn core), `netlists/aucab.spice` (the macro), kit devices and project cells only |
-| networks (modelled), package and route | `benches/match_in.spice`, `benches/match_out.spice`; `benches/fixture.spice` (the package's bonds), `benches/routed.spice` (the macro with the route to the divider) |
+| networks (modelled), package and route | `benches/match_in.spice`, `benches/match_out.spice`; `benches/board.spice` (the networks, the pins' drivers and the package's bonds), `benches/fixture.spice` with `benches/routed.spice` (the macro's netlist with the drawn route to the divider), `benches/macro_fixture.spice` with `benches/macro_routed.spice` (the macro's own extraction with its ground route's resistance) |
 | benches | `benches/*.sp` (plain decks; the shutdown mode's are `off.sp`, `off_sp.sp` and `wake_iref.sp`), `benches/trimmed.py` (trim, then a deck), `benches/idle.py`, `benches/tester.py` (the simulated tester), `benches/merged.py` (merges an extraction's fingers) |
 | block benches | `benches/blocks/*.sp` |
 | product Python | `aucab/trim.py` (the tester's procedure and its command line), `aucab/rf.py` and `aucab/bias.py` (figure extractors) |
 | behavioural model | `model/aucab_pa.va` (Verilog-A), `model/fit.py` (the fit), `model/corners.spice` (fitted cards, generated), `benches/model_bench.py` and `benches/model.sp` (the model bench) |
-| sign-off | `signoff/aucab.toml` (the whole amplifier), `signoff/aucab_core.toml` (the drawn core), copies of the lock, `signoff/pending` |
+| sign-off | `signoff/aucab.toml` (the whole amplifier), `signoff/aucab_core.toml` (the five drawn leaves), `signoff/aucab_macro.toml` (the drawn macro), copies of the lock, `signoff/pending` |
 | planted faults | `tests/faults/*.patch` |
 | docs | `doc/datasheet.md`, `doc/design.md`, `doc/model.md`, `doc/layout.md`, `doc/design_review.rst` (review table), `doc/failures.md`, `doc/r3_attempts/` and `doc/r25_attempts/` (the out-of-reach rows' three records each), `doc/sweeps.md`, `doc/model_sweeps.md` (generated), `doc/crossings.md` |
 
@@ -286,15 +286,16 @@ when a bench could not run or left a row without its figure. Judging the rows is
 command's job. CI runs the main job once on its clean checkout before `make check`, and fails if
 either fails.
 
-`make check` is the test command itself: netlists from the schematics, the core's layout and
-extraction, the compiled model, `pytest`, then `signoff run` on `signoff/aucab_core.toml` and
-`signoff/aucab.toml`, whole, and the datasheet's plots drawn once into `build/plots`. A release
-is `signoff run --release` on both configurations; it allows nothing open but rows that three
-recorded attempts show out of reach. `make loadline` and `make vcas` run the sweeps
+`make check` is the test command itself: netlists from the schematics, the layout and extraction
+of the leaves and the macro, the compiled model, `pytest`, then `signoff run` on
+`signoff/aucab_core.toml`, `signoff/aucab_macro.toml` and `signoff/aucab.toml`, whole, and the
+datasheet's plots drawn once into `build/plots`. A release is `signoff run --release` on the three
+configurations; it allows nothing open but rows that three recorded attempts show out of reach. `make loadline` and `make vcas` run the sweeps
 recorded in doc/sweeps.md, `make crossings` the crossings recorded in doc/crossings.md, `make
 model-sweeps` the model's sweeps recorded in doc/model_sweeps.md, `make powerup` the power-up and
 power-down stress recorded in doc/sweeps.md, `make ground` the sweep of the vss bond and the changes tried for it
-(doc/failures.md, entry 66, and doc/r25_attempts), and `make merge-error` the merged extraction's
+(doc/failures.md, entry 66, and doc/r25_attempts), `make macro-ground` the same sweep on the
+macro's own extraction (doc/r25_attempts/macro.md), and `make merge-error` the merged extraction's
 error recorded in doc/layout.md. `signoff sim benches/package.toml large_package --corner ss_hot
 --at vdd=3.6` runs the large bench on the package.
 
