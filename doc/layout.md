@@ -19,7 +19,7 @@ The picture is drawn by `doc/layout_plot.py` (`make plots`) from the GDS of the 
 | replica_mirror | 111.7 x 76 um | 8493 um2 | 818 fF | ibias, vcas and en left (met2), vrep bottom (met3), vdd top and vss bottom (met2) |
 | trim_ladder | 113.1 x 124.5 um | 14085 um2 | 242 fF | iref, t3 to t0 and en top (met2), ibias bottom right (met2), vss rail bottom (met2), vdd a stub at the bottom left |
 | cascode_divider | 114 x 66.2 um | 7547 um2 | 439 fF | en top right (met2), vdd rail top and vss rail bottom (met2), vcas bottom right (met3, 4 um) |
-| aucab (the macro) | 367.2 x 225.5 um | 82804 um2 | MACRO_WIRING fF | the pins below |
+| aucab (the macro) | 367.2 x 225.5 um | 82804 um2 | 3730 fF | the pins below |
 
 Areas and wiring capacitance are the figures `CELL.area_um2` and `CELL.wiring_fF` of
 `signoff run signoff/aucab_core.toml` (the leaves) and `signoff run signoff/aucab_macro.toml` (the
