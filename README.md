@@ -26,7 +26,7 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 ```
  bench: 50 ohm source          VDD (3.0-3.6 V)                    drain feed (own source, same volts)
           |                      |                                          |
-      [match_in]        en-[cascode_divider]--0.5 nH route--vcas--+  [match_out: choke Lch + series C]--50 ohm
+      [match_in]        en-[cascode_divider]---drawn route--vcas--+  [match_out: choke Lch + series C]--50 ohm
       Cs + shunt Lin        pMOS header, 13 res_high_po       |     |             |
           |                                                   Rv    |             |
           |                                              cg --+-- Cvb 10.9 pF     |
@@ -41,80 +41,76 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
  t3..t0 (static, 0 or VDD)  ^                      ^  follower closes the diode; x14 p-mirror from ibias]
  en (static, high is on) ---+----------------------+  (en low: ladder output cut, mirror and follower off,
                                                        vg1 and g to vss, divider header open, vcas to vss)
- drawn core = pa_stage + adaptive_bias + replica_mirror; match_in and match_out are modelled, not drawn
+ the five leaves and the top cell are drawn; match_in and match_out are modelled, not drawn
 ```
 
 ## Results
 
-From `signoff run --release` on `signoff/aucab.toml` and `signoff/aucab_core.toml` in the work tree
-(2026-12-24, the package-ground release), the tables `build/signoff/*/spec/table.md` of that run.
-Every bench there has the macro's vss on an ideal ground except the sp bench's package pass.
-`.ci/run` on a fresh clone of commit 325b01f (later commits change the sweep script
-benches/sweeps/ground.py, which CI does not run, a note in pa_stage.sch that leaves its netlist as
-it was, and docs), with an empty HOME
-ran the main job, then gave the same two tables to the last digit and exit 0 (4004 s on 8 cores
-shared with the release run, which ran at the same time; CI alone took 1876 s at the previous
-release, before the main job joined it). Source: **extracted** means the three drawn leaves as Magic extracts them (capacitance only,
-fingers merged) with trim_ladder and cascode_divider as schematics; the models' tables say
-"schematic" for such a mix. The worst corner is named.
+From `signoff run --release` on `signoff/aucab.toml`, `signoff/aucab_core.toml` and
+`signoff/aucab_macro.toml` in the work tree (2026-12-24, the drawn-macro release), the tables
+`build/signoff/*/spec/table.md` of that run. Every bench there has the macro's vss on an ideal
+ground except the sp bench's package pass and the macro's own rows. CI_SENTENCE Source:
+**extracted** means the five leaves as Magic extracts them (capacitance only, fingers merged) under
+the SPICE levels, with the drawn vcas route in the benches' fixture; **macro** means the whole
+macro's own flat extraction. The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Pout from +3 dBm available, typical (function_tt) | 15.05 dBm | at least 12 | tt | extracted | function bench |
-| Pout from +3 dBm available (function) | 12.39 dBm | at least 12 | ss_hot | extracted | function bench |
-| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 57.7 mV (96.4 at tt) | at least 50 | ff_cold | extracted | function bench |
-| Small-signal gain, networks in place | 11.41 dB | at least 10 | ss_hot | extracted | sp bench |
-| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.41 dB | at least 10 | ss_hot | extracted | core bench |
-| Compression at 12 dBm out (negative: expansion) | 0.82 dB | at most 1 | ss_hot | extracted | large bench |
-| PAE at 12 dBm out, all supplies | 25.01 % | at least 20 | ss_hot | extracted | large bench |
-| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.593 V | at most 1.8 | ff_hot | extracted | large bench |
+| Pout from +3 dBm available, typical (function_tt) | 15.07 dBm | at least 12 | tt | extracted | function bench |
+| Pout from +3 dBm available (function) | 12.41 dBm | at least 12 | ss_hot | extracted | function bench |
+| Rise of the CS gate's mean, RF off to +3 dBm (adaptive) | 58.0 mV (96.6 at tt) | at least 50 | ff_cold | extracted | function bench |
+| Small-signal gain, networks in place | 11.42 dB | at least 10 | ss_hot | extracted | sp bench |
+| Small-signal gain of the drawn core, code 1000 (core_gain) | 11.42 dB | at least 10 | ss_hot | extracted | core bench |
+| Compression at 12 dBm out (negative: expansion) | 0.76 dB | at most 1 | ss_hot | extracted | large bench |
+| PAE at 12 dBm out, all supplies | 25.07 % | at least 20 | ss_hot | extracted | large bench |
+| Peak CS drain voltage, drive to +10 dBm, read after vcas settles | 1.592 V | at most 1.8 | ff_hot | extracted | large bench |
 | Idle drain current after trim, 9 supply and temperature points | 3.906 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples | 3.884 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 11 | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples | 3.910 mA | 3.6 to 4.4 | tt, -40 C, 3.0 V, sample 11 | extracted | idle bench |
 | Untrimmed idle current, code 1000 (reported) | 3.862 to 3.927 mA | none | five corners | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean (reported) | 3.1 % | none | tt, -40 C, 3.6 V | extracted | idle bench |
-| Rollett K, 0.5 to 10 GHz | 1.777 | above 1 | ff_cold | extracted | sp bench |
+| Untrimmed spread from mismatch, sigma/mean (reported) | 3.3 % | none | tt, -40 C, 3.0 V | extracted | idle bench |
+| Rollett K, 0.5 to 10 GHz | 1.775 | above 1 | ff_cold | extracted | sp bench |
 | abs(delta), 0.5 to 10 GHz | 0.9986 | below 1 | ff_hot | extracted | sp bench |
-| Replica follower loop phase margin | 71.2 deg | at least 45 | ff_cold | extracted | loop bench |
+| Replica follower loop phase margin | 71.3 deg | at least 45 | ff_cold | extracted | loop bench |
 | Start-up settling from a 1 us supply ramp | 1.12 us | at most 20 | ss_cold | extracted | startup bench |
 | Quiescent power, typical | 15.30 mW | at most 28 | tt | extracted | idle bench |
 | Model agreement at the 12 dBm point, abs(model Pout less 12 dBm) | 0.14 dB | at most 0.5 | ss_hot | model against extracted | model bench |
-| PAE at 6 dBm out (stretch) | 12.28 % | at least 10 | tt | model | model bench |
-| OP1dB (stretch) | 15.23 dBm | at least 15 | tt | model | model bench |
+| PAE at 6 dBm out (stretch) | 12.29 % | at least 10 | tt | model | model bench |
+| OP1dB (stretch) | 15.25 dBm | at least 15 | tt | model | model bench |
 
-The drawn core is clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS match and an
-extraction for each leaf, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
-`signoff/aucab.toml` the four circuit faults are caught: trim_ladder's code pins t2 and t3 swapped,
-by the trim's rejection (row trim_accepted); the cascode gate tied to the wrong divider tap, by the
-model's output power from +3 dBm (row model_function; 0.75 dBm at ss_cold in a run of the model
-bench on the patched copy, once the fit bounded its knee, failures 68); the divider's header on the wrong phase of en, which leaves the
-enabled part with no idle current, by the trim's rejection (row trim_accepted; aimed first at
-off_current, where it was not caught, since every trimmed bench stops at the trim of a dead part);
-and the header's gate left on vss, by the off current (row off_current; 139 to 235 uA in a run of
-the off bench on the patched copy).
+The five drawn leaves are clean: zero DRC errors (KLayout deck and Magic's full rules), an LVS
+match and an extraction for each, and the layout fault caught (SIGNOFF PASS for `aucab_core`). In
+`signoff/aucab.toml` the four circuit faults are caught. Each patch plants its error in the leaf's
+schematic and in its layout, since the leaves are simulated as their extractions, and the fault
+rebuilds the layout and the extraction: trim_ladder's code pins t2 and t3 swapped, by the trim's
+rejection (row trim_accepted); the cascode gate tied to the wrong divider tap, by the model's
+output power from +3 dBm (row model_function; 7.26 dBm at tt in a run of the model bench on the
+patched copy); the divider's header on the wrong phase of en, which leaves the enabled part with
+no idle current, by the trim's rejection (row trim_accepted); and the header's gate left on vss,
+by the off current (row off_current; 179 uA at tt in a run of the off bench on the patched copy).
 
 The project's own rows, from the design review (doc/design_review.rst):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| R2: replica-to-gain CS Vds gap | 11.0 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
+| R2: replica-to-gain CS Vds gap | 11.05 mV | at most 20 | ff_cold, 85 C, 3.6 V | extracted | idle bench |
 | R3: peak abs(Vgs) of the CS device, drive to +10 dBm | 2.21 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgd) of the CS device | 2.06 V, **missed, out of reach** | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgs) of M1 | 1.20 V | at most 1.8 | ss_cold | extracted | large bench |
 | R3: peak abs(Vgd) of M1 | 1.47 V | at most 1.8 | ss_cold | extracted | large bench |
 | R6, R16: drain capacitance at 2.45 GHz | 0.696 pF | at most 1.2 | ss_hot | extracted | drain bench |
-| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.888 mA | 3.6 to 4.4 | ss_cold, -40 C, 3.6 V, sample 11 | extracted | idle bench |
-| R12: Rollett K at code 1111 | 1.688 | above 1 | ff_cold | extracted | sp bench |
-| R15: K at the bias that drive raises | 1.663 | above 1 | ff_cold | extracted | sp bench |
+| R7: idle after trim, 20 mismatch samples at ss_cold and ff_cold | 3.894 mA | 3.6 to 4.4 | ff_cold, -40 C, 3.6 V, sample 8 | extracted | idle bench |
+| R12: Rollett K at code 1111 | 1.686 | above 1 | ff_cold | extracted | sp bench |
+| R15: K at the bias that drive raises | 1.661 | above 1 | ff_cold | extracted | sp bench |
 | R15: abs(delta) at the bias that drive raises | 0.9986 | below 1 | ff_hot | extracted | sp bench |
 | R17: highest drive within every rating | +3 dBm | at least +3 | ss_cold | extracted | large bench |
-| R18: peak abs(Vgd) of the cascode | 4.49 V | at most 5.5 | ff_cold | extracted | large bench |
-| R18: peak abs(Vds) of the cascode | 5.46 V | at most 10.5 | ff_cold | extracted | large bench |
-| R20: Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.777 | above 1 | ff_cold | extracted | sp bench |
-| R25: Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH | -0.10, **missed, out of reach** | above 1 | ff_cold | extracted | sp bench |
-| R25: gain at 2.45 GHz on the same package | 11.31 dB | at least 10 | ss_hot | extracted | sp bench |
-| R21: PAE at 12 dBm out at ss_hot and 3.6 V | 23.09 % | at least 20 | ss_hot, 3.6 V | extracted | large bench |
+| R18: peak abs(Vgd) of the cascode | 4.50 V | at most 5.5 | ff_cold | extracted | large bench |
+| R18: peak abs(Vds) of the cascode | 5.47 V | at most 10.5 | ff_cold | extracted | large bench |
+| R20: Rollett K, 0.5 to 20 GHz, with the drawn route to the divider (0.25 nH, 48 fF) | 1.775 | above 1 | ff_cold | extracted | sp bench |
+| R25: Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH | -0.12, **missed, out of reach** | above 1 | ff_cold | extracted | sp bench |
+| R25: gain at 2.45 GHz on the same package | 11.32 dB | at least 10 | ss_hot | extracted | sp bench |
+| R21: PAE at 12 dBm out at ss_hot and 3.6 V | 23.11 % | at least 20 | ss_hot, 3.6 V | extracted | large bench |
 | The trim accepts the part | every corner | no rejection | | extracted | idle bench |
-| The model's Pout from +3 dBm available | 12.52 dBm | at least 12 | ss_hot | model | model bench |
+| The model's Pout from +3 dBm available | 12.54 dBm | at least 12 | ss_hot | model | model bench |
 | The model's small-signal gain | 11.10 dB | at least 10 | ss_hot | model | model bench |
 | The model's PAE at 12 dBm out | 25.26 % | at least 20 | ff_hot | model | model bench |
 
@@ -123,14 +119,14 @@ burst of +3 dBm, en high again, then S-parameters with en low):
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
-| Off current, vdd pin and drain feed, en low, RF off (off_current) | 4.13 nA | at most 1000 | ff_hot | extracted | off bench |
-| Wake, en rising to the drain idle within 5 % and g within 5 mV (wake_time) | 0.442 us | at most 5 | ss_hot | extracted | off bench |
+| Off current, vdd pin and drain feed, en low, RF off (off_current) | 4.07 nA | at most 1000 | ff_hot | extracted | off bench |
+| Wake, en rising to the drain idle within 5 % and g within 5 mV (wake_time) | 0.439 us | at most 5 | ss_hot | extracted | off bench |
 | Peak abs(Vgs), abs(Vgd) of the CS device, en low, +3 dBm available | 1.00 V, 1.00 V | at most 1.8 | ss_cold | extracted | off bench |
 | Peak abs(Vgs), abs(Vgd) of M1, en low, +3 dBm available | 1.10 V (tt), 1.14 V (ss_cold) | at most 1.8 | | extracted | off bench |
 | Peak abs(Vgd), abs(Vds) of the cascode, en low, +3 dBm available | 3.63 V (ff_hot), 3.72 V (ff_cold) | 5.5, 10.5 | | extracted | off bench |
-| abs(S21) with en low, 2.45 GHz (stretch, reported) | -24.5 to -28.3 dB | none | | extracted | off bench |
-| abs(S22) with en low, 2.45 GHz (stretch, reported) | -3.4 to -4.2 dB | none | | extracted | off bench |
-| Wake with IREF off while en is low, ramping up over 1 us beside en (printed, no row) | 1.09 us | none | ss_hot | extracted | off bench |
+| abs(S21) with en low, 2.45 GHz (stretch, reported) | -24.4 to -28.3 dB | none | | extracted | off bench |
+| abs(S22) with en low, 2.45 GHz (stretch, reported) | -3.4 to -4.1 dB | none | | extracted | off bench |
+| Wake with IREF off while en is low, ramping up over 1 us beside en (printed, no row) | 1.10 us | none | ss_hot | extracted | off bench |
 
 Over the seven crossings, run on the earlier core (doc/crossings.md), the largest off current was
 6.60 nA (ff, 85 C, 3.0 V, low passives) and the slowest wake 0.47 us. The 10 uA that the host puts into iref still
@@ -138,26 +134,40 @@ flows, to vss, with en low. en must change with the RF drive off: in the review 
 switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (R31, review runs on
 the schematic, not in CI).
 
+The drawn macro's own rows (signoff/aucab_macro.toml; its own flat extraction between the two
+networks, vss on 0.2 nH and 0.05 ohm and vdd on 1 nH and 0.1 ohm, the top level's ground route in
+series):
+
+| figure | worst | limit | corner | source | run |
+|---|---|---|---|---|---|
+| abs(S21) at 2.45 GHz, code 1000 (macro_gain, locked) | 11.24 dB | at least 10 | ss_hot | macro | macro bench |
+| R25: Rollett K, 0.5 to 20 GHz (macro_k) | -0.14, **missed, out of reach** | above 1 | ff_cold | macro | macro bench |
+| R21: PAE at 12 dBm out, trimmed, ss_hot at 3.6 V (macro_pae) | 23.28 % | at least 20 | ss_hot, 3.6 V | macro | macro_large bench |
+
+The macro is clean in DRC (KLayout deck and Magic's full rules) and LVS as one cell against
+netlists/aucab.spice over the leaves' netlists, its LEF passes signoff's check, and its planted
+fault (the vrep route left open at the top level) is caught by LVS. On the macro's own extraction,
+K stays above 1 at every corner up to 0.075 nH of ground bond, as for the leaves (`make
+macro-ground`).
+
 Other figures of the same run, for the datasheet (extracted, large bench): output at the 12 dBm
-point needs -3.37 (ff_cold) to +1.49 dBm (ss_hot) available; saturated output at +10 dBm 13.3
+point needs -3.37 (ff_cold) to +1.43 dBm (ss_hot) available; saturated output at +10 dBm 13.4
 (ss_hot) to 17.6 dBm (ff_cold); expansion up to 1.45 dB (ff_hot); output network efficiency 87.7
 to 90.0 %; small-signal gain 11.4 to 15.1 dB (sp bench); drain capacitance 0.640 to 0.696 pF
-(drain bench). The drain current at +10 dBm, after vcas has settled, is 33.8 mA mean and 48.1 mA
+(drain bench). The drain current at +10 dBm, after vcas has settled, is 33.9 mA mean and 48.1 mA
 rms at ff_cold, under the 34.0 and 49.3 mA that the straps are sized for (doc/layout.md).
 
-Rd, the damping that the package ground needs, costs the part at ss_hot: 0.49 dB of gain, 1.0 dB
-of output from +3 dBm (12.39 dBm against 13.39 at the previous release), and PAE at the 12 dBm
-point falls from 27.71 to 25.01 % at 3.0 V and from 24.29 to 23.09 % at 3.6 V. Its compression at the 12 dBm point at ss_hot is now 0.82 dB,
-where the adaptive bias still held an expansion before.
+Rd, the damping that the package ground needs, cost the part at ss_hot, at the package-ground
+release: 0.49 dB of gain, 1.0 dB of output from +3 dBm, and PAE at the 12 dBm point fell from
+27.71 to 25.01 % at 3.0 V and from 24.29 to 23.09 % at 3.6 V. Its compression at the 12 dBm point
+at ss_hot is 0.76 dB in this release, where the adaptive bias still held an expansion before Rd.
 
-**The worst PAE over every run on this core** is 23.09 %, at slow transistors, high passives, 85 C and 3.6 V
-(row pae_ss_hot_3v6, large bench of the same run). The locked corners' worst is 25.01 % (ss_hot).
-On the package (vss on 0.2 nH, vdd on 1 nH), the same point gives 23.28 %, 11.44 dB of
-small-signal gain and the 12 dBm point at -0.83 dBm available (the large bench on the package,
-`signoff sim benches/package.toml large_package --corner ss_hot --at vdd=3.6`, outside CI). That
-run was not checked for oscillation beyond its figures, and K on that package is below 1 (R25).
-The crossings (doc/crossings.md) were run on the earlier core and not repeated on this one, so
-this worst covers the locked corners and that row only.
+**The worst PAE over every run on this core** is 23.11 %, at slow transistors, high passives, 85 C
+and 3.6 V (row pae_ss_hot_3v6, large bench of the same run). The locked corners' worst is 25.07 %
+(ss_hot). The drawn macro on the package gives 23.28 % at the same point (row macro_pae). That run
+was not checked for oscillation beyond its figures, and K on that package is below 1 (R25). The
+crossings (doc/crossings.md) were run on an earlier core and not repeated on this one, so this
+worst covers the locked corners and those rows only.
 
 ![Pout, PAE and the adaptive bias's rise against drive at the five corners](doc/large_corners.png)
 
@@ -170,7 +180,7 @@ The plots are drawn by `doc/plots.py` (`make plots`) from that run's records.
 `model/aucab_pa.va` is a memoryless Rapp transfer with an expansion term for the adaptive bias and
 a supply-current term, whose gain, saturation and current follow the idle current and the trim
 code (doc/model.md). The model bench fits it at each corner from its own runs of the extracted core
-and compares it at the 12 dBm point: within 0.18 dB at every corner (model against extracted, model
+and compares it at the 12 dBm point: within 0.14 dB at every corner (model against extracted, model
 bench of the run above). `model/corners.spice` holds the five fitted parameter sets, and `make
 model-sweeps` runs them at all sixteen codes (doc/model_sweeps.md); `doc/model_plot.py` draws the
 plot below from that run. The sweeps, the cards and the plot are from the core before Cvb, the
@@ -188,9 +198,9 @@ the OpenROAD flow and a planted logic fault) do not apply.
 ### Absolute maximum input
 
 +3 dBm available at 2.45 GHz, set by the slow, cold corner. Up to that drive every device stays
-within its rating at every corner (large bench: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +7 at
-ff_cold, +8 at ff_hot; each step read after vcas has settled); above it the thin-oxide CS device
-sees more than 1.8 V from gate to source, up to 2.20 V at +10 dBm. The function rows drive +3 dBm,
+within its rating at every corner (large bench: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +6 at
+ff_cold, +7 at ff_hot; each step read after vcas has settled); above it the thin-oxide CS device
+sees more than 1.8 V from gate to source, up to 2.21 V at +10 dBm. The function rows drive +3 dBm,
 which is at this maximum, not above it. The gate clamp of R3 holds the sense device M1 to 1.47 V at
 +10 dBm; the CS rows stay open, out of reach on three recorded attempts (signoff/pending,
 doc/r3_attempts, doc/failures.md entries 21 to 23).

@@ -1,9 +1,9 @@
 # Aucab datasheet
 
 Aucab is a 2.45 GHz single-ended CMOS power amplifier hard macro on SKY130 for a low-power radio.
-It delivers 12 dBm into 50 ohm at a PAE of 23.09 % or better over process, a 3.0 to
-3.6 V supply and -40 to 85 C, on the extracted layout of its core (large bench, the locked corners
-and the row at ss_hot and 3.6 V). A thin-oxide common-source device under a
+It delivers 12 dBm into 50 ohm at a PAE of 23.11 % or better over process, a 3.0 to
+3.6 V supply and -40 to 85 C, on the extracted layout of its five leaves (large bench, the locked
+corners and the row at ss_hot and 3.6 V). A thin-oxide common-source device under a
 thick-oxide common-gate device idles near class B at 4 mA. A two-stage subthreshold adaptive bias senses the RF
 at the gate and raises the gate's mean as the drive rises, so the stage moves toward class A and the
 gain expands by up to 1.4 dB (large bench, extracted) instead of compressing at 12 dBm, except at
@@ -16,14 +16,16 @@ within half a microsecond. The input and output L-match networks are outside the
 
 Every figure below names its source and its run.
 
-- **extracted**: the drawn core (pa_stage, adaptive_bias, replica_mirror) as Magic extracts it,
-  capacitance only, with trim_ladder and cascode_divider as schematics and both networks modelled.
-  Run: `signoff run signoff/aucab.toml --release` in the work tree on the package-ground
-  release (2026-12-24: Rd drawn in pa_stage, Cb and Rb in the divider, the route and the package in
-  the benches' fixture), the bench named in each row, on a part trimmed by the product procedure
-  at 27 C and 3.3 V. Every bench but `make ground` and the package run of the large bench has the
-  macro's vss on an ideal ground.
-  signoff's own tables call this mix "schematic", because two leaves are schematics.
+- **extracted**: the five drawn leaves as Magic extracts them, capacitance only, fingers merged,
+  under the SPICE levels, with the drawn vcas route (0.25 nH, 48 fF) in the benches' fixture and
+  both networks modelled. Run: `signoff run signoff/aucab.toml --release` in the work tree on the
+  drawn-macro release (2026-12-24), the bench named in each row, on a part trimmed by the product
+  procedure at 27 C and 3.3 V. Every bench but `make ground`, `make macro-ground` and the macro's
+  own rows has the macro's vss on an ideal ground. signoff's own tables call these netlists
+  "configured".
+- **macro**: the drawn macro's own flat extraction (every leaf and the top level), with its ground
+  route's resistance in series and the package in place. Run: `signoff run
+  signoff/aucab_macro.toml --release` of the same release.
 - **model**: the Verilog-A model, fitted at each corner by the model bench of the same run.
 - **schematic**: the leaf schematics alone (named where used).
 
@@ -52,7 +54,7 @@ process with the passives: slow with high resistance and capacitance, fast with 
                                                              |
  iref 10 uA --> [trim_ladder] --ibias--> [replica_mirror: 1/10 copy of the stack, follower loop]
  t3..t0 (static)
- macro = pa_stage + adaptive_bias + replica_mirror (drawn) + trim_ladder + cascode_divider
+ macro = pa_stage + adaptive_bias + replica_mirror + trim_ladder + cascode_divider, all drawn
 ```
 
 ## Key parameters
@@ -61,20 +63,20 @@ process with the passives: slow with high resistance and capacitance, fast with 
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Output power from +3 dBm available | 12.39 | 15.05 | 16.63 | dBm | extracted | function bench |
-| PAE at 12 dBm output, all supplies, five corners | 25.01 | 26.80 | 28.51 | % | extracted | large bench |
-| PAE at 12 dBm output, worst over every run (ss, 85 C, 3.6 V, high passives) | 23.09 | | | % | extracted | large bench, row pae_ss_hot_3v6 |
-| Available input for 12 dBm output | -3.37 | -2.39 | 1.49 | dBm | extracted | large bench |
-| Compression at 12 dBm output (negative is expansion) | -1.44 | -1.29 | 0.82 | dB | extracted | large bench |
-| Small-signal gain, S21 | 11.41 | 13.16 | 15.05 | dB | extracted | sp bench |
-| Output power at +10 dBm available | 13.34 | 16.04 | 17.60 | dBm | extracted | large bench |
-| OP1dB | | 15.23 | | dBm | model | model bench |
-| PAE at 6 dBm output | | 12.28 | | % | model | model bench |
+| Output power from +3 dBm available | 12.41 | 15.07 | 16.64 | dBm | extracted | function bench |
+| PAE at 12 dBm output, all supplies, five corners | 25.07 | 26.82 | 28.53 | % | extracted | large bench |
+| PAE at 12 dBm output, worst over every run (ss, 85 C, 3.6 V, high passives) | 23.11 | | | % | extracted | large bench, row pae_ss_hot_3v6 |
+| Available input for 12 dBm output | -3.37 | -2.40 | 1.43 | dBm | extracted | large bench |
+| Compression at 12 dBm output (negative is expansion) | -1.44 | -1.30 | 0.76 | dB | extracted | large bench |
+| Small-signal gain, S21 | 11.42 | 13.17 | 15.06 | dB | extracted | sp bench |
+| Output power at +10 dBm available | 13.36 | 16.05 | 17.60 | dBm | extracted | large bench |
+| OP1dB | | 15.25 | | dBm | model | model bench |
+| PAE at 6 dBm output | | 12.29 | | % | model | model bench |
 | Idle drain current after trim (9 supply and temperature points at tt, ss_cold, ff_cold) | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Model output at the core's 12 dBm point, error | 0.013 | 0.074 | 0.141 | dB | model against extracted | model bench |
-| Off current (vdd and drain feed), en low | 0.17 | 0.45 | 4.13 | nA | extracted | off bench |
-| Wake time from en rising | 0.28 | 0.36 | 0.44 | us | extracted | off bench |
+| Model output at the core's 12 dBm point, error | 0.012 | 0.074 | 0.140 | dB | model against extracted | model bench |
+| Off current (vdd and drain feed), en low | 0.17 | 0.44 | 4.07 | nA | extracted | off bench |
+| Wake time from en rising | 0.28 | 0.35 | 0.44 | us | extracted | off bench |
 
 ## Pins
 
@@ -124,13 +126,13 @@ bias blocks' rails, and every leaf's guard ring taps the same substrate, so vss 
 | parameter | max | reason |
 |---|---|---|
 | Available input power at 2.45 GHz | +3 dBm | Up to +3 dBm every device stays within its rating at every corner (row stress_safe: +3 dBm at ss_cold, +4 at ss_hot, +5 at tt, +6 at ff_cold, +7 at ff_hot; large bench, extracted, each step read after vcas has settled). Above it the thin-oxide CS device sees more than 1.8 V from gate to source, up to 2.21 V at +10 dBm (ss_cold). |
-| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.593 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
+| vdd and drain feed | 3.6 V | vcas is 0.615 vdd, and at 3.6 V the CS drain already peaks at 1.592 V of its 1.8 V rating (ff_hot, +10 dBm held until vcas settles; large bench, extracted). No run went above 3.6 V. |
 | Code pins and en | vdd | The switches and the enable's inverters are thick-oxide devices driven between 0 and vdd. |
 | Available input power while en changes | none (drive off) | en switched under +3 dBm took the CS device to 1.81 to 1.98 V from gate to drain (review runs on the schematic, R31). With en settled low, +3 dBm is within every rating (off bench rows, extracted). |
 | Temperature | 85 C | The highest temperature simulated. |
 
 Device ratings used: nfet_01v8 1.8 V across any pair of terminals; g5v0d10v5 5.5 V gate to drain
-and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.49 V gate to drain and 5.46 V
+and 10.5 V drain to source. At +10 dBm the cascode sees at most 4.50 V gate to drain and 5.47 V
 drain to source (ff_cold; large bench, extracted).
 
 ## Operating conditions
@@ -152,29 +154,32 @@ drain to source (ff_cold; large bench, extracted).
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Small-signal gain S21 at 2.45 GHz | 11.41 | 13.16 | 15.05 | dB | extracted | sp bench |
+| Small-signal gain S21 at 2.45 GHz | 11.42 | 13.17 | 15.06 | dB | extracted | sp bench |
 | Input return loss at 2.45 GHz | 11.5 | 15.9 | 15.9 | dB | extracted | sp bench (its S-parameter file) |
-| Output return loss at 2.45 GHz | 4.7 | 6.2 | 10.2 | dB | extracted | sp bench (its S-parameter file) |
-| Least Rollett K, 0.5 to 20 GHz, with the route to the divider as 0.5 nH | 1.777 | 2.180 | 2.624 | | extracted | sp bench |
-| Least Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH (out of reach, R25) | -0.10 | 0.19 | 0.57 | | extracted | sp bench |
-| Small-signal gain on that package | 11.31 | 12.88 | 14.30 | dB | extracted | sp bench |
-| Largest vss bond inductance with K above 1 at every corner | | | 0.075 | nH | extracted | make ground |
+| Output return loss at 2.45 GHz | 4.6 | 6.2 | 10.2 | dB | extracted | sp bench (its S-parameter file) |
+| Least Rollett K, 0.5 to 20 GHz, with the drawn route to the divider | 1.775 | 2.177 | 2.620 | | extracted | sp bench |
+| Least Rollett K, 0.5 to 20 GHz, vss on 0.2 nH and 0.05 ohm, vdd on 1 nH (out of reach, R25) | -0.12 | 0.15 | 0.52 | | extracted | sp bench |
+| Small-signal gain on that package | 11.32 | 12.89 | 14.31 | dB | extracted | sp bench |
+| Largest vss bond inductance with K above 1 at every corner | | | 0.075 | nH | extracted, macro | make ground, make macro-ground |
 | Greatest abs(delta), 0.5 to 20 GHz | 0.9978 | 0.9982 | 0.9986 | | extracted | sp bench |
-| Least K at code 1111, 0.5 to 10 GHz | 1.688 | 2.008 | 2.382 | | extracted | sp bench |
-| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.663 | 1.841 | 2.002 | | extracted | sp bench |
-| Output power from +3 dBm available | 12.39 | 15.05 | 16.63 | dBm | extracted | function bench |
-| Available input for 12 dBm output | -3.37 | -2.39 | 1.49 | dBm | extracted | large bench |
-| PAE at 12 dBm output | 25.01 | 26.80 | 28.51 | % | extracted | large bench |
-| PAE at 12 dBm output, ss_hot at 3.6 V | | 23.09 | | % | extracted | large bench |
-| Compression at 12 dBm output | -1.44 | -1.29 | 0.82 | dB | extracted | large bench |
+| Least K at code 1111, 0.5 to 10 GHz | 1.686 | 2.005 | 2.380 | | extracted | sp bench |
+| Least K at the bias that drive raises (R15), 0.5 to 10 GHz | 1.661 | 1.839 | 2.000 | | extracted | sp bench |
+| Output power from +3 dBm available | 12.41 | 15.07 | 16.64 | dBm | extracted | function bench |
+| Available input for 12 dBm output | -3.37 | -2.40 | 1.43 | dBm | extracted | large bench |
+| PAE at 12 dBm output | 25.07 | 26.82 | 28.53 | % | extracted | large bench |
+| PAE at 12 dBm output, ss_hot at 3.6 V | | 23.11 | | % | extracted | large bench |
+| Compression at 12 dBm output | -1.44 | -1.30 | 0.76 | dB | extracted | large bench |
 | Greatest gain expansion over the sweep | 0.52 | 1.30 | 1.45 | dB | extracted | large bench |
-| Output power at +10 dBm available | 13.34 | 16.04 | 17.60 | dBm | extracted | large bench |
+| Output power at +10 dBm available | 13.36 | 16.05 | 17.60 | dBm | extracted | large bench |
 | Output network efficiency at 12 dBm output | 87.7 | 89.0 | 90.0 | % | extracted | large bench |
-| OP1dB | | 15.23 | | dBm | model | model bench |
-| PAE at 6 dBm output | | 12.28 | | % | model | model bench |
+| OP1dB | | 15.25 | | dBm | model | model bench |
+| PAE at 6 dBm output | | 12.29 | | % | model | model bench |
+| Small-signal gain of the drawn macro on the package, code 1000 | 11.24 | 12.86 | 14.21 | dB | macro | macro bench |
+| Least K of the drawn macro on the package, 0.5 to 20 GHz (out of reach, R25) | -0.14 | 0.09 | 0.44 | | macro | macro bench |
+| PAE at 12 dBm output of the drawn macro on the package, ss_hot at 3.6 V | | 23.28 | | % | macro | macro_large bench |
 
 K stays above 1 and abs(delta) below 1 at every frequency from 0.5 to 20 GHz, with the route from
-the divider to the cascode's gate modelled as 0.5 nH; the cascode's own bypass inside pa_stage
+the divider to the cascode's gate as drawn (0.25 nH, 48 fF); the cascode's own bypass inside pa_stage
 kept that so for routes of 0 to 2 nH before Rd (doc/failures.md, entry 50). abs(delta) comes
 close to 1 at 0.5 GHz, where match_in's shunt inductor and match_out's choke reflect almost
 everything at both ports.
@@ -184,17 +189,17 @@ everything at both ports.
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
 | Idle drain current after trim, 9 points (3.0, 3.3, 3.6 V by -40, 27, 85 C) at tt, ss_cold, ff_cold | 3.906 | 3.93 | 4.047 | mA | extracted | idle bench |
-| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.884 | | 4.085 | mA | extracted | idle bench |
+| Idle drain current after trim, 20 mismatch samples at tt, ss_cold, ff_cold (4 points each) | 3.894 | | 4.092 | mA | extracted | idle bench |
 | Untrimmed idle drain current, code 1000 | 3.862 | 3.927 | 3.927 | mA | extracted | idle bench |
-| Untrimmed spread from mismatch, sigma/mean | 2.4 | | 3.3 | % | extracted | idle bench |
+| Untrimmed spread from mismatch, sigma/mean | 2.6 | | 3.5 | % | extracted | idle bench |
 | Quiescent power, RF off | | 15.30 | | mW | extracted | idle bench |
-| Rise of the CS gate's mean from RF off to +3 dBm | 57.7 | 96.4 | 136.1 | mV | extracted | function bench |
-| Replica follower loop phase margin | 71.2 | 71.8 | 72.2 | deg | extracted | loop bench |
-| Start-up settling from a 1 us supply ramp, to 5 % | 1.07 | 1.10 | 1.12 | us | extracted | startup bench |
-| Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.1 | | 11.0 | mV | extracted | idle bench |
-| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 1.00 | 1.29 | 1.593 | V | extracted | large bench |
-| vcas's mean, +10 dBm against -20 dBm, change | | | 0.71 | mV | extracted | large bench |
-| Drain current at +10 dBm available, mean and rms | | 28.6, 40.3 | 33.8, 48.1 | mA | extracted | large bench |
+| Rise of the CS gate's mean from RF off to +3 dBm | 58.0 | 96.6 | 136.2 | mV | extracted | function bench |
+| Replica follower loop phase margin | 71.3 | 71.9 | 72.4 | deg | extracted | loop bench |
+| Start-up settling from a 1 us supply ramp, to 5 % | 1.07 | 1.09 | 1.12 | us | extracted | startup bench |
+| Replica-to-gain CS Vds gap, 9 points at tt, ss_cold, ff_cold | 6.1 | | 11.05 | mV | extracted | idle bench |
+| Peak CS drain voltage, drive up to +10 dBm, read after vcas settles | 0.99 | 1.29 | 1.592 | V | extracted | large bench |
+| vcas's mean, +10 dBm against -20 dBm, change | | | 0.73 | mV | extracted | large bench |
+| Drain current at +10 dBm available, mean and rms | | 28.6, 40.4 | 33.9, 48.1 | mA | extracted | large bench |
 
 ### Shutdown
 
@@ -204,21 +209,21 @@ through on, off, +3 dBm with en low and on again, at every corner:
 
 | parameter | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|
-| Off current, vdd pin and drain feed, en low, RF off, 8 to 10 us after en falls | 0.17 | 0.45 | 4.13 | nA | extracted | off bench |
-| Wake: en rising to the drain idle within 5 % and the CS gate within 5 mV | 0.28 | 0.36 | 0.44 | us | extracted | off bench |
-| Wake with IREF off while en is low and ramping up over 1 us beside en | 1.01 | 1.06 | 1.09 | us | extracted | off bench (wake_iref deck) |
+| Off current, vdd pin and drain feed, en low, RF off, 8 to 10 us after en falls | 0.17 | 0.44 | 4.07 | nA | extracted | off bench |
+| Wake: en rising to the drain idle within 5 % and the CS gate within 5 mV | 0.28 | 0.35 | 0.44 | us | extracted | off bench |
+| Wake with IREF off while en is low and ramping up over 1 us beside en | 1.02 | 1.05 | 1.10 | us | extracted | off bench (wake_iref deck) |
 | CS device peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 0.96, 0.95 | 1.00, 1.00 | V | extracted | off bench |
 | M1 peak abs(Vgs), abs(Vgd), en low, +3 dBm available | | 1.10, 1.08 | 1.10, 1.14 | V | extracted | off bench |
 | Cascode peak abs(Vgd), abs(Vds), en low, +3 dBm available | | 3.32, 3.42 | 3.63, 3.72 | V | extracted | off bench |
-| abs(S21) at 2.45 GHz, en low | -28.3 | -26.3 | -24.5 | dB | extracted | off bench (off_sp deck) |
-| abs(S22) at 2.45 GHz, en low | -4.2 | -3.7 | -3.4 | dB | extracted | off bench (off_sp deck) |
+| abs(S21) at 2.45 GHz, en low | -28.3 | -26.3 | -24.4 | dB | extracted | off bench (off_sp deck) |
+| abs(S22) at 2.45 GHz, en low | -4.1 | -3.7 | -3.4 | dB | extracted | off bench (off_sp deck) |
 
 The 10 uA that the host sources into iref still flows with en low, into the reference diode and
 on to vss; it is not part of the off current above. A host that turns its reference off with en
 gets the slower wake of the third line, set by its own ramp. **The worst off current over every
 run** is 6.60 nA, at fast transistors, 85 C and 3.0 V with low passives, one of the crossings that
 the off bench ran on the earlier core (doc/crossings.md); among the locked corners of this release
-it is 4.13 nA at ff_hot. The slowest wake over every run is 0.47 us (slow transistors, 85 C, 3.6 V,
+it is 4.07 nA at ff_hot. The slowest wake over every run is 0.47 us (slow transistors, 85 C, 3.6 V,
 high passives, earlier core).
 
 ## Trim
@@ -258,8 +263,6 @@ were 1000 at tt, ss_cold and ss_hot, and 1001 at ff_cold and ff_hot.
 
 ![S-parameters, K and abs(delta) against frequency at the five corners (extracted, sp bench)](sparams.png)
 
-![The drawn core](layout.png)
-
 ## Behavioural model
 
 `model/aucab_pa.va` is a memoryless model of the amplifier with both networks, seen from 50 ohm, for
@@ -275,20 +278,20 @@ doc/model_sweeps.md its sweeps at all sixteen codes.
 
 | model figure, trimmed code, fitted at each corner | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| Output power from +3 dBm available | 12.52 | 15.15 | 16.68 | dBm | model bench |
-| Small-signal gain | 11.10 | 12.88 | 14.74 | dB | model bench |
-| PAE at 12 dBm output | 25.26 | 27.11 | 28.95 | % | model bench |
-| Error at the core's 12 dBm point | 0.013 | 0.074 | 0.141 | dB | model bench |
+| Output power from +3 dBm available | 12.54 | 15.17 | 16.69 | dBm | model bench |
+| Small-signal gain | 11.10 | 12.88 | 14.75 | dB | model bench |
+| PAE at 12 dBm output | 25.27 | 27.13 | 28.97 | % | model bench |
+| Error at the core's 12 dBm point | 0.012 | 0.074 | 0.140 | dB | model bench |
 
 ## Electromigration
 
 The straps on the gain stage's drain and source path are sized for the drain current at +10 dBm
 available, 34.0 mA mean and 49.3 mA rms (ff_cold, held until vcas settles; large bench, extracted,
-first release; 33.8 and 48.1 mA in this release's run),
+first release; 33.9 and 48.1 mA in this release's run),
 at the kit's current-density limits at a 90 C junction (its technology LEF: 2.8 mA/um average on
 met1 and met2, 6.8 mA/um on met3 and met4, and per cut on the vias). Every strap is at least 1.5
 times under its limit there (doc/layout.md gives each strap). At the absolute-maximum input,
-+3 dBm, the drain draws 27.8 mA mean at ff_cold. The kit gives no limit for li, which carries up to
++3 dBm, the drain draws 27.9 mA mean at ff_cold. The kit gives no limit for li, which carries up to
 1.7 mA/um along the cascode's fingers. No lifetime was computed, and the limits do not cover
 junction temperatures above 90 C.
 
@@ -302,7 +305,7 @@ junction temperatures above 90 C.
   moves the gain, the 12 dBm point and the PAE, so the networks must be rebuilt to these values.
 - **Drain feed.** The drain current reaches rfout only through match_out's choke, from a supply at
   vdd's voltage. Decouple it at the choke. The drain alone draws 28.6 mA at +10 dBm available at
-  tt and 33.8 mA at ff_cold (large bench, extracted).
+  tt and 33.9 mA at ff_cold (large bench, extracted).
 - **vcas route.** The route from cascode_divider to pa_stage's vcas pin is drawn inside the macro:
   about 250 um, 0.25 nH by hand and 48 fF in the macro's extraction, which the benches' fixture
   carries (row stability_k_route). pa_stage carries the cascode's RF ground itself (Cvb, 10.9 pF,
@@ -314,13 +317,13 @@ junction temperatures above 90 C.
   0.075 nH (with 0.05 ohm in series, and vdd on up to 1 nH and 0.1 ohm with the board's
   decoupling beside the package). Up to 0.075 nH the least K from 0.5 to 20 GHz stays above 1 at
   every corner; at 0.1 nH it is 0.52 at ff_cold, and at 0.2 nH, a few wire bonds, -0.10 at 5.8 GHz
-  (`make ground`, the leaves extracted; doc/failures.md, entry 66). The macro's own extraction
+  (`make ground` on the package-ground release's core; doc/failures.md, entry 66). The macro's own extraction
   gives the same limit: K 1.084 at ff_cold on 0.075 nH, 0.481 on 0.1 nH and -0.141 on 0.2 nH
   (`make macro-ground`, benches/sweeps/macro_ground.py; doc/layout.md). That asks for flip-chip bumps or an exposed
   pad with many down-bonds. The gain barely shows it (0.8 dB lower at ff_cold on 0.2 nH), so a
   gain test of an assembled part does not prove it stable. With 50 ohm at both networks the part
-  on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (large bench on the package,
-  benches/package.toml, extracted), against 23.09 % on an ideal ground. Rd in pa_stage damps the cascode
+  on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (the drawn macro, row macro_pae),
+  against 23.11 % for the leaves on an ideal ground (row pae_ss_hot_3v6). Rd in pa_stage damps the cascode
   gate's return and sets this limit; the part as first released was not stable on 0.025 nH. In
   the review of the first cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source
   return cost 0.3 dB of gain at ss_hot, so the CS ground strap must reach the package ground

@@ -54,9 +54,10 @@ is). pa_stage keeps its ports: the bias around it takes both of its gates to vss
   no longer ring with Cvb: K stayed 1.58 at ff_cold and the gain moved by under 0.01 dB for any route
   from 0 to 2 nH, and the gain at ss_hot was 11.96 dB against 12.01 dB (development runs with ideal
   R and C added to the extracted core of the time, doc/failures.md, entry 50). 100 ohm is where the
-  gain stops depending on the route; 20 ohm let it move 0.1 dB between 0 and 2 nH. The macro
-  fixture carries the route as an estimated 0.5 nH (benches/routed.spice), so every bench sees it,
-  and the sp bench holds K above 1 to 20 GHz with it (row stability_k_route).
+  gain stops depending on the route; 20 ohm let it move 0.1 dB between 0 and 2 nH. The benches'
+  fixture carries the drawn route, about 250 um, as 0.25 nH and 48 fF (benches/routed.spice;
+  doc/layout.md), so every bench sees it, and the sp bench holds K above 1 to 20 GHz with it (row
+  stability_k_route).
 
 - **Addition (R25):** Rd, 10 ohm of res_high_po (ten W 5.73 L 0.51 units in parallel) in Cvb's
   return to vss. On a package the macro's vss reaches the board's ground, where the networks, the
