@@ -10,16 +10,20 @@ tester's procedure in Python (`aucab/trim.py`), sets it to 4 mA within 10 % at e
 static enable pin, en, turns the macro off to a few nanoamperes between bursts and back on within
 half a microsecond.
 
-**Status: built to the specification, with a shutdown mode, on a package ground, and drawn whole;
-fourth release cut.** The five leaves and the macro's top cell `aucab` are laid out by one Magic
-script, clean in DRC and LVS as leaves and as one macro, with its pins on metal at the edges and
-its LEF; every bench of the whole amplifier simulates the five leaves' extractions, and the macro's
-own rows run on its flat extraction. The networks are modelled. The cascode has its own RF ground
-inside pa_stage, damped by Rd so that a bond inductance in the macro's vss does not make the part
-oscillate: K holds to 20 GHz at every corner with up to 0.075 nH from vss to the board's ground, a
-condition of use. A static enable pin, en, stops every bias path. A Verilog-A model (OpenVAF),
-fitted at every corner on the extracted core, carries the power sweeps. RELEASE_SENTENCE The
-datasheet is [doc/datasheet.md](doc/datasheet.md).
+**Status: built to the specification, with a shutdown mode, on a package ground, and drawn
+whole; fourth release cut.** The five leaves and the macro's top cell `aucab` are laid out by
+one Magic script, clean in DRC and LVS as leaves and as one macro, with its pins on metal at the
+edges and its LEF; every bench of the whole amplifier simulates the five leaves' extractions,
+and the macro's own rows run on its flat extraction. The networks are modelled. The cascode
+has its own RF ground inside pa_stage, damped by Rd so that a bond inductance in the macro's
+vss does not make the part oscillate: K holds to 20 GHz at every corner with up to 0.075 nH
+from vss to the board's ground, a condition of use. A static enable pin, en, stops every bias
+path. A Verilog-A model (OpenVAF), fitted at every corner on the extracted core, carries the
+power sweeps. The release run of 2026-12-24 (`signoff run --release`, work tree) ends "SIGNOFF
+PASS aucab_core" for the five drawn leaves, and "SIGNOFF OPEN" for aucab_macro and aucab:
+each of them is **not signed off**, with only out-of-reach rows open (macro_k; cs_vgs_peak,
+cs_vgd_peak and stability_k_package), each after three recorded attempts and listed in
+`signoff/pending`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -49,10 +53,11 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 From `signoff run --release` on `signoff/aucab.toml`, `signoff/aucab_core.toml` and
 `signoff/aucab_macro.toml` in the work tree (2026-12-24, the drawn-macro release), the tables
 `build/signoff/*/spec/table.md` of that run. Every bench there has the macro's vss on an ideal
-ground except the sp bench's package pass and the macro's own rows. CI_SENTENCE Source:
-**extracted** means the five leaves as Magic extracts them (capacitance only, fingers merged) under
-the SPICE levels, with the drawn vcas route in the benches' fixture; **macro** means the whole
-macro's own flat extraction. The worst corner is named.
+ground except the sp bench's package pass and the macro's own rows. The tables are the release
+run's; CI runs the same three configurations without `--release` and prints its own time at
+its end. Source: **extracted** means the five leaves as Magic extracts them (capacitance only,
+fingers merged) under the SPICE levels, with the drawn vcas route in the benches' fixture;
+**macro** means the whole macro's own flat extraction. The worst corner is named.
 
 | figure | worst | limit | corner | source | run |
 |---|---|---|---|---|---|
