@@ -310,7 +310,8 @@ recorded in doc/sweeps.md, `make crossings` the crossings recorded in doc/crossi
 model-sweeps` the model's sweeps recorded in doc/model_sweeps.md, `make powerup` the power-up and
 power-down stress recorded in doc/sweeps.md, `make ground` the sweep of the vss bond and the changes tried for it
 (doc/failures.md, entry 66, and doc/r25_attempts), `make macro-ground` the same sweep on the
-macro's own extraction (doc/r25_attempts/macro.md), and `make merge-error` the merged extraction's
+macro's own extraction (doc/r25_attempts/macro.md), `python3 benches/sweeps/spurious.py` the check
+for tones off the harmonics in a large-signal run recorded there, and `make merge-error` the merged extraction's
 error recorded in doc/layout.md. `signoff sim benches/package.toml large_package --corner ss_hot
 --at vdd=3.6` runs the large bench on the package.
 

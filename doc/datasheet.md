@@ -323,7 +323,10 @@ junction temperatures above 90 C.
   pad with many down-bonds. The gain barely shows it (0.8 dB lower at ff_cold on 0.2 nH), so a
   gain test of an assembled part does not prove it stable. With 50 ohm at both networks the part
   on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (the drawn macro, row macro_pae),
-  against 23.11 % for the leaves on an ideal ground (row pae_ss_hot_3v6). Rd in pa_stage damps the cascode
+  against 23.11 % for the leaves on an ideal ground (row pae_ss_hot_3v6), and neither that run nor
+  the same deck at ff_cold shows a tone off the harmonics within 78 dB of the output
+  (benches/sweeps/spurious.py; doc/r25_attempts/macro.md). K below 1 still allows an oscillation
+  under another source or load, an antenna's mismatch say, so 0.075 nH stays the limit. Rd in pa_stage damps the cascode
   gate's return and sets this limit; the part as first released was not stable on 0.025 nH. In
   the review of the first cut (R16, sp deck on the schematic), 0.5 ohm and 50 pH in the CS source
   return cost 0.3 dB of gain at ss_hot, so the CS ground strap must reach the package ground

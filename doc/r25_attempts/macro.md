@@ -20,5 +20,15 @@ through the cascode gate and Cvb. The top level can only add to it or take its o
 - `make macro-ground` on the drawn macro: K above 1 at every corner up to 0.075 nH (1.084 at
   ff_cold), -0.141 at ff_cold on 0.2 nH. The datasheet states 0.075 nH as the largest ground
   inductance of use, as for the core.
+- No oscillation in the large-signal runs on the package, between the bench's 50 ohm source and
+  load: `python3 benches/sweeps/spurious.py` reads v(load) of a macro_large run (the macro's own
+  extraction, vss on 0.2 nH, 3.6 V) and gives, at each drive step from -20 to +10 dBm, its power
+  up to 40 GHz off 2.45 GHz and its harmonics against the whole. On the drawn-macro release's run
+  at ss_hot (K 0.441 on this package) it is 78 dB or more down at every step; on `signoff sim
+  signoff/aucab_macro.toml macro_large --corner ff_cold` (K -0.141, the least; PAE 26.8 % there)
+  88.7 dB or more down. In both the largest such bin is at 2.30 or 2.60 GHz, the skirt of the
+  fundamental. A transient run holds no noise: the envelope's steps excite the modes, and none
+  grew within the run. K below 1 still means that some passive source or load other than these
+  50 ohm, an antenna's mismatch say, can make the part oscillate, so the row stays open.
 - Why the row is out of reach with this stage: attempt 3's analysis. The differential version
   (build order, step 7) takes the RF current out of the ground bond.
