@@ -454,3 +454,11 @@ to vss than the leaves' own (doc/failures.md, entry 73). The leaves' own extract
 SPICE level gave 0.145 at tt with the route's earlier estimate of 0.5 nH, and 0.148 with the route
 shorted (sp bench, `signoff sim`, development runs), so the top level's wiring still costs about
 0.05 of K on the package.
+
+### What the macro's benches add outside the drawing
+
+The macro bench (benches/macro.sp) puts the two networks, the board and the package around the
+macro's flat extraction. Of these, only the networks hold kit devices: the MIM capacitors Cs of
+match_in and Co of match_out. They sit off the macro, on the board side of rfin and rfout, and are
+modelled, not drawn. They are the two devices in signoff's note on the macro configuration,
+"decks with kit devices that are in no layout: macro (2)" (CI run of the drawn-macro release).
