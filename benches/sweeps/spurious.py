@@ -38,8 +38,8 @@ def spur_db(time_s, volts, start, stop, f0=rf.F0_HZ):
     signal = np.zeros_like(power, bool)
     for k in range(1, HARMONICS + 1):
         signal |= np.abs(freq - k * f0) <= 2.5 * bin_hz  # the Hann window's main lobe
-    # Above the 16th harmonic lie only the solver's time-step ripple and the resampling's own
-    # error; an oscillation that K allows would sit below 20 GHz.
+    # Above the 16th harmonic the largest bins (near 250 GHz) are the solver's time-step ripple
+    # and the resampling's error; the rows read K only from 0.5 to 20 GHz.
     band = freq < (HARMONICS + 0.5) * f0
     spur = power[band & ~signal]
     return 10 * np.log10(spur.sum() / power[band].sum()), freq[band & ~signal][np.argmax(spur)]

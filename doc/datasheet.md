@@ -324,7 +324,7 @@ junction temperatures above 90 C.
   gain test of an assembled part does not prove it stable. With 50 ohm at both networks the part
   on 0.2 nH still gives 12 dBm at 23.28 % PAE at ss_hot and 3.6 V (the drawn macro, row macro_pae),
   against 23.11 % for the leaves on an ideal ground (row pae_ss_hot_3v6), and neither that run nor
-  the same deck at ff_cold shows a tone off the harmonics within 78 dB of the output
+  the same deck at ff_cold shows power off the harmonics within 77.9 dB of the whole output
   (benches/sweeps/spurious.py; doc/r25_attempts/macro.md). K below 1 still allows an oscillation
   under another source or load, an antenna's mismatch say, so 0.075 nH stays the limit. Rd in pa_stage damps the cascode
   gate's return and sets this limit; the part as first released was not stable on 0.025 nH. In

@@ -24,7 +24,7 @@ through the cascode gate and Cvb. The top level can only add to it or take its o
   load: `python3 benches/sweeps/spurious.py` reads v(load) of a macro_large run (the macro's own
   extraction, vss on 0.2 nH, 3.6 V) and gives, at each drive step from -20 to +10 dBm, its power
   up to 40 GHz off 2.45 GHz and its harmonics against the whole. On the drawn-macro release's run
-  at ss_hot (K 0.441 on this package) it is 78 dB or more down at every step; on `signoff sim
+  at ss_hot (K 0.441 on this package) it is 77.9 dB or more down at every step (77.9 dB at -6 dBm); on `signoff sim
   signoff/aucab_macro.toml macro_large --corner ff_cold` (K -0.141, the least; PAE 26.8 % there)
   88.7 dB or more down. In both the largest such bin is at 2.30 or 2.60 GHz, the skirt of the
   fundamental. A transient run holds no noise: the envelope's steps excite the modes, and none
